@@ -1,0 +1,55 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from ligret.curves import CurveError, butterfly_lobes, read_sweep
+
+BIASES = ("read", "hold")
+
+SNM_HELP = """\
+Read the butterfly curves that the snm bench writes in RUNDIR (snm_read_fwd.dat,
+snm_read_rev.dat, snm_hold_fwd.dat, snm_hold_rev.dat) and print the read and hold
+static noise margins in volts. Lobe a is the upper-left lobe, around the state with
+Q low, and lobe b the lower-right one, around Q high. The SNM is the smaller lobe.
+RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
+
+
+def snm(rundir: Path) -> list[tuple[str, float]]:
+    if not rundir.is_dir():
+        raise CurveError(f"{rundir}: run folder not found")
+    lobes = {}
+    for bias in BIASES:
+        forward = read_sweep(rundir / f"snm_{bias}_fwd.dat")
+        reverse = read_sweep(rundir / f"snm_{bias}_rev.dat")
+        try:
+            lobes[bias] = butterfly_lobes(forward, reverse)
+        except CurveError as error:
+            raise CurveError(f"{rundir / f'snm_{bias}_*.dat'}: {bias} butterfly: {error}") from None
+    figures = [(f"{bias}_snm_v", lobes[bias].snm) for bias in BIASES]
+    for bias in BIASES:
+        figures.append((f"{bias}_snm_lobe_a_v", lobes[bias].a))
+        figures.append((f"{bias}_snm_lobe_b_v", lobes[bias].b))
+    return figures
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m ligret.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+    snm_parser = commands.add_parser("snm", help="static noise margins from butterfly curves", description=SNM_HELP)
+    snm_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
+    arguments = parser.parse_args(argv)
+
+    rundir = arguments.rundir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        figures = snm(rundir)
+    except CurveError as error:
+        print(f"snm: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
