@@ -11,9 +11,11 @@ PY := $(VENV)/bin/python
 
 CELL := blocks/cell6t
 
-.PHONY: all test setup netlists layout decks signoff-cell6t pytest pending
+.PHONY: all test setup tools venv netlists layout decks signoff-cell6t pytest pending
 
-all: setup netlists layout decks signoff-cell6t
+all: setup netlists layout decks signoff-cell6t pending
+
+test: setup netlists layout decks pytest signoff-cell6t pending
 
 # xschem needs $HOME/.xschem, which an empty HOME lacks.
 xschem-home:
@@ -33,3 +35,35 @@ layout: build/cell6t/cell6t.gds
 build/cell6t/cell6t.gds: $(CELL)/layout/cell6t.tcl $(CELL)/params.tcl
 	@mkdir -p build/cell6t
 	cd build/cell6t && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(CELL)/layout/cell6t.tcl </dev/null
+
+# Set-up
+# The EDA tools come with the machine image; Debian packages cannot stand in
+# for them (ngspice 45, Magic 8.3, the signoff command), so a missing one fails here.
+setup: tools venv
+
+TOOLS := ngspice xschem magic netgen klayout signoff
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice || { echo "missing kit: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+pytest: venv
+	$(PY) -m pytest -q
+
+# Sign-off
+# signoff exits 1 on FAIL and 2 on ERROR; OPEN exits 0 while every failure is
+# on signoff/pending.
+signoff-cell6t: netlists layout decks venv
+	@start=$$(date +%s); \
+	signoff run signoff/cell6t.toml; status=$$?; \
+	echo "cell6t signoff time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending

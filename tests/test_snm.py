@@ -168,3 +168,33 @@ def test_ngspice_wrdata_with_scale_per_vector():
     assert forced == pytest.approx(np.linspace(0.0, 1.8, 19), abs=1e-9)
     assert response[0] == pytest.approx(1.79996328)
     assert response[9] == pytest.approx(0.9)
+
+
+def outer_lobe_by_raster(forward, reverse, corner_v, pitch=1e-3):
+    # Largest square between the curves inside Q < corner and QB > 1.8 - corner.
+    from ligret.curves import _largest_square
+
+    q_forward, qb_forward = forward
+    qb_reverse, q_reverse = reverse
+    q = np.arange(0.0, 1.8 + pitch / 2, pitch)
+    qb = np.arange(0.0, 1.8 + pitch / 2, pitch)
+    under_forward = qb[:, None] <= np.interp(q, q_forward, qb_forward)[None, :]
+    right_of_reverse = q[None, :] >= np.interp(qb, qb_reverse, q_reverse)[:, None]
+    corner = (q[None, :] <= corner_v) & (qb[:, None] >= 1.8 - corner_v)
+    return _largest_square(under_forward & right_of_reverse & corner) * pitch
+
+
+def test_weak_cell_with_inner_lobes_reports_outer_lobes():
+    # Read curves of the cell of ratio 1 at sf (signoff sim snm --schematic), which
+    # cross five times: a third stable point in the middle adds two small lobes,
+    # and solver noise makes runs of 0.2 mV at both ends.
+    rundir = CASES / "ratio_one_sf"
+    forward = read_sweep(rundir / "snm_read_fwd.dat")
+    reverse = read_sweep(rundir / "snm_read_rev.dat")
+    lobes = butterfly_lobes(forward, reverse)
+    assert lobes.a == pytest.approx(lobes.b, abs=1e-3)
+    assert lobes.snm == pytest.approx(outer_lobe_by_raster(forward, reverse, corner_v=0.75), abs=2e-3)
+    result = run_snm(rundir)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["read_snm_v"] < 0.25
+

@@ -1,0 +1,126 @@
+Design review findings
+======================
+
+The plan had one review round before design work, recorded in the project's design-review note. We keep
+one row per finding here with the test or run that covers it. A row whose cover belongs to a part not built
+yet says so, and ``signoff/pending`` holds that part.
+
+.. list-table:: First review (R1 to R10)
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - A pull-down narrowed to cell ratio 1 keeps about 0.23 V read SNM at sf, so the 0.120 V row never
+       fails and the planted fault finds nothing.
+     - breaks CI
+     - The locked guard row, read SNM at least 0.25 V at every corner.
+     - The ``cell_ratio_one`` fault in ``signoff/cell6t.toml`` must fail ``spec:read_snm_guard``. Our ratio-1
+       cell keeps 0.193 V at sf (signoff sim snm, schematic).
+   * - R2
+     - Each bisection step under CACE meets a new mismatch draw, because ngspice redraws at every reset.
+     - breaks a command
+     - The drv deck changes the standby level with ``alter`` on the supply and has one reset per sample,
+       which changes only the nodeset of the stored state. signoff keeps a run's mismatch across reset.
+     - Two ``signoff sim`` runs of one DRV sample give the same DRV (doc/cell6t.md). The comparison through
+       the own runner and CACE waits for the engines (pending ``ligret:engines``). A ``setseed`` before the
+       reset, for CACE, comes with them.
+   * - R3
+     - One Gaussian fitted to the folded per-sample DRV puts the floor 56 to 74 mV low.
+     - breaks a binding row
+     - The bench prints each state's DRV. The floor sums the two states' tails.
+     - Not built yet: the floor, its pytest case and ``make mc-long`` (pending ``ligret:vret``,
+       ``ligret:mc-long``).
+   * - R4
+     - The array test without mismatch passes at any Vret above the nominal DRV.
+     - breaks a binding row
+     - The array test with mismatch at fs is a binding row.
+     - Not built yet (pending ``array16x16``, ``array16x16:faults``).
+   * - R5
+     - A ladder unit halved lifts the rail without failing any row.
+     - breaks CI
+     - A two-sided band row and a ladder of equal units.
+     - Not built yet (pending ``stbyrail``, ``stbyrail:faults``).
+   * - R6
+     - A passive ladder draws far more than the leakage it saves.
+     - breaks a command
+     - The rail is a regulator with its own amplifier, and ``rail.standby_ratio`` bounds its draw.
+     - Not built yet (pending ``stbyrail``).
+   * - R7
+     - A 1 ms standby at the write's 0.1 ns step takes over 100 s per transient.
+     - wastes budget
+     - The drv deck sets a 1 us maximum step, and the read and both ramps are pwl corners, so breakpoints.
+       The search starts from the static DRV and confirms it by transients.
+     - The cell's signoff run time, printed by CI. doc/cell6t.md gives the time of the run it names.
+   * - R8
+     - The users' ``size`` command asks for access widths with no model bin.
+     - breaks a command
+     - Ratios of W/L, no device under 0.42 um, the access device lengthens instead.
+     - Not built yet (pending ``ligret:size``).
+   * - R9
+     - The pattern test tests each cell in one state only.
+     - breaks a binding row
+     - A second pass with every word complemented.
+     - Not built yet (pending ``array16x16``).
+   * - R10
+     - CI never reruns the floor, so a resized cell keeps a stale Vret.
+     - breaks a binding row
+     - CI recomputes the floor from its own DRV samples.
+     - Not built yet (pending ``ligret:vret``).
+
+Second review
+-------------
+
+A second reading of the plan raised six cases. We ran the shortest simulation where the part exists.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - case
+     - failing case
+     - what we ran or found
+     - status and rule for the part
+   * - 1
+     - The floor allows p = 3.9e-6 per cell, right for 256 cells, but the rail feeds a bank of 65,536, where
+       that p loses data in about 23% of banks.
+     - Nothing to run, the floor is not built.
+     - Not built yet. The floor is computed for the number of cells on the rail (``--cells``, 65,536 by
+       default, so p at most 1.5e-8), and CI's recomputation uses the same number. Pending ``ligret:vret``.
+   * - 2
+     - Below a sample's DRV the cell keeps one state, so the favoured state reads back right at any supply
+       and its per-state DRV prints the search bottom, which no Gaussian fits.
+     - It holds in part. With the sized cell at fs (signoff sim drv, schematic, 40 samples) 4 of 40 samples
+       print one state's DRV at the bottom, 0.05 V. We also found that below the DRV at fs both nodes settle
+       near the supply with a split of a few mV, so the drv deck counts a state as held only where it splits
+       by more than half the supply.
+     - Not built yet. The floor must not fit a Gaussian to per-state DRVs that hold a mass at the search
+       bottom. It fits each state's hold SNM against supply over the samples and takes p(v) as the chance
+       that it is below zero, tested on simulated samples with favoured states. Pending ``ligret:vret``.
+   * - 3
+     - Entering standby, the rail can dip far below Vret before the amplifier recovers, and a settled
+       measurement cannot see it.
+     - Nothing to run, the rail is not built.
+     - Not built yet. ``rail.band_mv`` is measured over the whole active, standby, active sequence with the
+       full bank load and decap. Pending ``stbyrail``.
+   * - 4
+     - Amplifier offset is in no rail row and not in Vret.
+     - Nothing to run, the rail is not built.
+     - Not built yet. The rail band gets a row with mismatch samples and a 3-sigma statistic at every
+       corner, and Vret adds the 3-sigma offset. Pending ``stbyrail``.
+   * - 5
+     - P(v) counts the cell current at v, but a linear regulator draws it from 1.8 V, which can reverse the
+       coding result.
+     - Nothing to run, ``ecc`` is not built.
+     - Not built yet. P(v) is 1.8 V times the whole current drawn from VDD per cell, and the sympy case
+       uses that form. Pending ``ligret:ecc``.
+   * - 6
+     - The band widens with the rail's own error, so a poor rail always passes.
+     - Nothing to run, the rail is not built.
+     - Not built yet. A rail-error allowance is fixed before design, and ``rail --vret auto`` and CI fail
+       when Vret exceeds the recomputed floor plus that allowance, 20 mV and rounding. Pending
+       ``ligret:vret``.
