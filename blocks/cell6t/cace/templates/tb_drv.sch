@@ -1,0 +1,294 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 640 -440 680 -440 {lab=wl}
+N 760 -560 760 -520 {lab=vcell}
+N -360 -490 -360 -470 {lab=vcell}
+N -360 -350 -360 -330 {lab=wl}
+N 380 -180 400 -180 {lab=vcell}
+N 380 -140 400 -140 {lab=0}
+N 440 -220 440 -190 {lab=bldrive}
+N 440 -250 440 -220 {lab=bldrive}
+N 1120 -180 1140 -180 {lab=vcell}
+N 1120 -140 1140 -140 {lab=0}
+N 1080 -220 1080 -190 {lab=blbdrive}
+N 1080 -250 1080 -220 {lab=blbdrive}
+N 440 -340 440 -310 {lab=bld}
+N 440 -370 440 -340 {lab=bld}
+N 1080 -340 1080 -310 {lab=blbd}
+N 1080 -370 1080 -340 {lab=blbd}
+N 380 -400 400 -400 {lab=release}
+N 380 -420 400 -420 {lab=0}
+N 440 -480 440 -430 {lab=bl}
+N 440 -480 560 -480 {lab=bl}
+N 560 -480 680 -480 {lab=bl}
+N 560 -480 560 -430 {lab=bl}
+N 1120 -400 1140 -400 {lab=release}
+N 1120 -420 1140 -420 {lab=0}
+N 1080 -480 1080 -430 {lab=blb}
+N 960 -480 1080 -480 {lab=blb}
+N 840 -480 960 -480 {lab=blb}
+N 960 -480 960 -430 {lab=blb}
+N -360 -210 -360 -190 {lab=release}
+C {cell6t.sym} 760 -440 0 0 {name=xdut}
+C {lab_pin.sym} 640 -440 0 0 {name=p1 sig_type=std_logic lab=wl}
+C {lab_pin.sym} 760 -560 0 1 {name=p2 sig_type=std_logic lab=vcell}
+C {gnd.sym} 760 -360 0 0 {name=l3 lab=0}
+C {vsource.sym} -360 -440 0 0 {name=vsup value="dc \{vdd\} pwl(0 \{vdd\} 1 \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -360 -490 0 1 {name=p4 sig_type=std_logic lab=vcell}
+C {gnd.sym} -360 -410 0 0 {name=l5 lab=0}
+C {vsource.sym} -360 -300 0 0 {name=vwl value="dc 0 pwl(0 0 5n 0 5.2n \{vdd\} 25n \{vdd\} 25.2n 0 1.002151m 0 1.0021512m \{vdd\} 1.002161m \{vdd\} 1.0021612m 0)" savecurrent=false}
+C {lab_pin.sym} -360 -350 0 1 {name=p6 sig_type=std_logic lab=wl}
+C {gnd.sym} -360 -270 0 0 {name=l7 lab=0}
+C {vcvs.sym} 440 -160 0 0 {name=ebl value=1}
+C {gnd.sym} 440 -130 0 0 {name=l10 lab=0}
+C {lab_pin.sym} 380 -180 0 0 {name=p11 sig_type=std_logic lab=vcell}
+C {gnd.sym} 380 -140 0 0 {name=l12 lab=0}
+C {lab_pin.sym} 440 -220 0 1 {name=p13 sig_type=std_logic lab=bldrive}
+C {vcvs.sym} 1080 -160 0 1 {name=eblb value=1}
+C {gnd.sym} 1080 -130 0 0 {name=l19 lab=0}
+C {lab_pin.sym} 1140 -180 0 1 {name=p20 sig_type=std_logic lab=vcell}
+C {gnd.sym} 1140 -140 0 0 {name=l21 lab=0}
+C {lab_pin.sym} 1080 -220 0 0 {name=p22 sig_type=std_logic lab=blbdrive}
+C {vsource.sym} 440 -280 0 0 {name=vblw value="dc 0 pwl(0 0 1 0)" savecurrent=false}
+C {lab_pin.sym} 440 -340 0 1 {name=p14 sig_type=std_logic lab=bld}
+C {vsource.sym} 1080 -280 0 0 {name=vblbw value="dc 0 pwl(0 0 1 0)" savecurrent=false}
+C {lab_pin.sym} 1080 -340 0 0 {name=p23 sig_type=std_logic lab=blbd}
+C {switch_ngspice.sym} 440 -400 2 1 {name=sbl model=precharge device_model=""}
+C {lab_pin.sym} 380 -400 0 0 {name=p15 sig_type=std_logic lab=release}
+C {lab_pin.sym} 380 -420 0 0 {name=p16 sig_type=std_logic lab=0}
+C {lab_pin.sym} 440 -480 0 0 {name=p17 sig_type=std_logic lab=bl}
+C {switch_ngspice.sym} 1080 -400 2 0 {name=sblb model=precharge device_model=""}
+C {lab_pin.sym} 1140 -400 0 1 {name=p24 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1140 -420 0 1 {name=p25 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1080 -480 0 1 {name=p26 sig_type=std_logic lab=blb}
+C {vsource.sym} -360 -160 0 0 {name=vrel value="dc 1 pwl(0 1 1.00215m 1 1.0021502m 0)" savecurrent=false}
+C {lab_pin.sym} -360 -210 0 1 {name=p8 sig_type=std_logic lab=release}
+C {gnd.sym} -360 -130 0 0 {name=l9 lab=0}
+C {capa.sym} 560 -400 0 0 {name=cbl m=1 value=20f}
+C {gnd.sym} 560 -370 0 0 {name=l18 lab=0}
+C {capa.sym} 960 -400 0 0 {name=cblb m=1 value=20f}
+C {gnd.sym} 960 -370 0 0 {name=l27 lab=0}
+C {code_shown.sym} -360 0 0 0 {name=commands only_toplevel=false value=".param stored_q=0
+.nodeset v(xdut.q)=\{stored_q\} v(xdut.qb)=\{vdd - stored_q\}
+.model precharge sw vt=0.5 vh=0.1 ron=100 roff=1e15
+.option gmin=1e-15
+
+.control
+* The state is chosen by the nodeset, because every DC point starts afresh
+* under the HSPICE behaviour that signoff sets. The one reset that changes it
+* keeps the sample's mismatch under signoff.
+let vhigh = @vsup[dc]
+set vhigh = \\"$&vhigh\\"
+set bottom = 0.05
+set top = 1.2
+set resolution = 0.005
+set tread = 1.002156e-3
+set tcheck = 1.00218e-3
+set tend = 1.00219e-3
+set transients = 0
+
+foreach state 0 1
+
+  if $state = 1
+    alterparam stored_q = $vhigh
+    reset
+  end
+
+  * static search: the nodeset state at each supply, held or lost
+  * A lost state leaves one solution with a split of a few mV at fs, whose sign
+  * means nothing, so a held state must split by more than half the supply.
+  set phase = 1
+  while $phase lt 4
+    if $phase = 1
+      set vtest = $top
+    end
+    if $phase = 2
+      set vtest = $bottom
+    end
+    if $phase = 3
+      let mid = ($lo + $hi) / 2
+      set vtest = \\"$&mid\\"
+    end
+    alter @vsup[dc] = $vtest
+    op
+    let split = v(xdut.qb) - v(xdut.q)
+    if $state = 1
+      let split = -split
+    end
+    let kept = split gt (0.5 * $vtest)
+    set kept = \\"$&kept\\"
+    destroy all
+    if $phase = 3
+      if $kept = 1
+        set hi = $vtest
+      else
+        set lo = $vtest
+      end
+      let width = $hi - $lo
+      if width le $resolution
+        set phase = 4
+      end
+    end
+    if $phase = 2
+      if $kept = 1
+        set hi = $bottom
+        set phase = 4
+      else
+        set lo = $bottom
+        set phase = 3
+      end
+    end
+    if $phase = 1
+      set hi = $top
+      if $kept = 1
+        set phase = 2
+      else
+        set phase = 4
+      end
+    end
+  end
+  set static = $hi
+  alter @vsup[dc] = $vhigh
+
+  * transient confirmation at the static value and 20 mV either side
+  if $state = 0
+    alter @vblw[pwl] = [ 0 0 2e-9 0 2.2e-9 -$vhigh 3e-8 -$vhigh 3.02e-8 0 ]
+    alter @vblbw[pwl] = [ 0 0 1 0 ]
+  else
+    alter @vblw[pwl] = [ 0 0 1 0 ]
+    alter @vblbw[pwl] = [ 0 0 2e-9 0 2.2e-9 -$vhigh 3e-8 -$vhigh 3.02e-8 0 ]
+  end
+  let below = $static - 0.02
+  let above = $static + 0.02
+  if below lt $bottom
+    let below = $bottom
+  end
+  if above gt $top
+    let above = $top
+  end
+  set below = \\"$&below\\"
+  set above = \\"$&above\\"
+  set phase = 1
+  while $phase lt 6
+    if $phase = 1
+      set vtest = $below
+    end
+    if $phase = 2
+      set vtest = $static
+    end
+    if $phase = 3
+      set vtest = $above
+    end
+    if $phase = 4
+      set vtest = $top
+    end
+    if $phase = 5
+      let mid = ($lo + $hi) / 2
+      set vtest = \\"$&mid\\"
+    end
+    * Both ramps are cut into 50 ns pieces, whose corners are breakpoints, because
+    * the cell can flip on the way up and a 1 us step would pass over it.
+    set ramp = \\"\\"
+    foreach piece 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+      let down_time = 5e-8 + $piece * 5e-8
+      let down_level = $vhigh + ($vtest - $vhigh) * $piece / 20
+      set ramp = \\"$ramp $&down_time $&down_level\\"
+    end
+    set ramp = \\"$ramp 1.05e-6 $vtest 1.00105e-3 $vtest\\"
+    foreach piece 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+      let up_time = 1.00105e-3 + $piece * 5e-8
+      let up_level = $vtest + ($vhigh - $vtest) * $piece / 20
+      set ramp = \\"$ramp $&up_time $&up_level\\"
+    end
+    alter @vsup[pwl] = [ 0 $vhigh 5e-8 $vhigh $ramp 1.00205e-3 $vhigh ]
+    tran 1n $tend 0 1u
+    let transients = $transients + 1
+    set transients = \\"$&transients\\"
+    meas tran bl_read find v(bl) at=$tread
+    meas tran blb_read find v(blb) at=$tread
+    meas tran q_after find v(xdut.q) at=$tcheck
+    meas tran qb_after find v(xdut.qb) at=$tcheck
+    if $state = 0
+      let ok = (blb_read - bl_read ge 0.1) and (qb_after gt q_after)
+    else
+      let ok = (bl_read - blb_read ge 0.1) and (q_after gt qb_after)
+    end
+    set ok = \\"$&ok\\"
+    destroy all
+    if $phase = 5
+      if $ok = 1
+        set hi = $vtest
+      else
+        set lo = $vtest
+      end
+      let width = $hi - $lo
+      if width le $resolution
+        set phase = 6
+      end
+    end
+    if $phase = 4
+      if $ok = 1
+        set lo = $bottom
+        set hi = $top
+        set phase = 5
+      else
+        set hi = $top
+        set phase = 6
+      end
+    end
+    if $phase = 3
+      set pass_above = $ok
+      set phase = 4
+      if $pass_above = 1
+        if $pass_below = 0
+          set phase = 5
+          if $pass_static = 1
+            set lo = $below
+            set hi = $static
+          else
+            set lo = $static
+            set hi = $above
+          end
+        end
+        if $pass_below = 1
+          let atbottom = $below le $bottom
+          if atbottom
+            set hi = $bottom
+            set phase = 6
+          end
+        end
+      end
+    end
+    if $phase = 2
+      set pass_static = $ok
+      set phase = 3
+    end
+    if $phase = 1
+      set pass_below = $ok
+      set phase = 2
+    end
+  end
+  set drv_state_$state = $hi
+  set static_state_$state = $static
+end
+
+echo \\"drv_q0_v = $drv_state_0\\"
+echo \\"drv_q1_v = $drv_state_1\\"
+let drv = $drv_state_0
+if $drv_state_1 gt $drv_state_0
+  let drv = $drv_state_1
+end
+echo \\"drv_v = $&drv\\"
+echo \\"drv_static_q0_v = $static_state_0\\"
+echo \\"drv_static_q1_v = $static_state_1\\"
+let static = $static_state_0
+if $static_state_1 gt $static_state_0
+  let static = $static_state_1
+end
+echo \\"drv_static_v = $&static\\"
+echo \\"drv_transients = $transients\\"
+.endc"}

@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "blocks" / "cell6t" / "benches"
+CELL = ROOT / "blocks" / "cell6t" / "netlist" / "cell6t.spice"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
+
+
+def corner_lines(corner="tt"):
+    lines, inside = [], False
+    for line in LIBRARY.read_text().splitlines():
+        if line.strip() == f".lib {corner}":
+            inside = True
+        elif line.strip() == f".endl {corner}":
+            break
+        elif inside:
+            lines.append(line.replace(".include ", f".include {LIBRARY.parent}/"))
+    assert lines, f"no .lib {corner} section in {LIBRARY}"
+    return lines
+
+
+def cell_with(extra):
+    # The sized cell with extra elements inside, to make its two states unequal.
+    text = CELL.read_text()
+    return text.replace(".ends", extra + "\n.ends")
+
+
+def run_bench(bench, cell_text, folder):
+    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    deck = [f"{bench} bench under test", ".param vdd=1.8", ".temp 27", *corner_lines(), ".include cells.spice", *body]
+    (folder / "cells.spice").write_text(cell_text)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    # signoff runs decks under the HSPICE behaviour, so the tests do too.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    match = re.search(rf"^{name}\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
+    return float(match.group(1)) if match else None
+
+
+@pytest.mark.parametrize("node, leaky_state", [("Q", "q0"), ("QB", "q1")])
+def test_leak_reports_the_worse_state(tmp_path, node, leaky_state):
+    # 100 GOhm from a storage node to VDD adds 18 pA while that node stores 0.
+    output = run_bench("leak", cell_with(f"Rextra {node} VDD 1e11"), tmp_path)
+    q0, q1, worst = (figure(output, f"leak_{name}") for name in ("q0_pa", "q1_pa", "pa"))
+    assert None not in (q0, q1, worst), output[-2000:]
+    leaky, other = (q0, q1) if leaky_state == "q0" else (q1, q0)
+    assert leaky - other == pytest.approx(18.0, abs=1.0)
+    assert worst == leaky
+
+
+def test_leak_gives_no_figure_for_a_lost_state(tmp_path):
+    output = run_bench("leak", cell_with("Rshort Q VSS 1e3"), tmp_path)
+    assert figure(output, "leak_q1_pa") is None
+    assert figure(output, "leak_pa") is None
+
+
+@pytest.mark.parametrize("node, weak_state", [("Q", "q1"), ("QB", "q0")])
+def test_drv_reports_the_worse_state(tmp_path, node, weak_state):
+    # 1 GOhm from a storage node to VSS drains that node while it stores 1.
+    output = run_bench("drv", cell_with(f"Rextra {node} VSS 1e9"), tmp_path)
+    q0, q1, worst = (figure(output, f"drv_{name}") for name in ("q0_v", "q1_v", "v"))
+    assert None not in (q0, q1, worst), output[-2000:]
+    weak, other = (q0, q1) if weak_state == "q0" else (q1, q0)
+    assert weak > other + 0.02
+    assert worst == weak
+
+
+def test_wm_trip_matches_the_transient_writes(tmp_path):
+    output = run_bench("wm", CELL.read_text(), tmp_path)
+    assert figure(output, "wm_flips_20mv_below") == 1
+    assert figure(output, "wm_holds_20mv_above") == 1
+    margin = figure(output, "write_margin_v")
+    assert margin is not None and 0.2 < margin < 1.2
