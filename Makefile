@@ -1,7 +1,9 @@
 # LIGRET build and test entry points.
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds the $(PDK) kit)
+endif
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
