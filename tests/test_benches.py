@@ -31,8 +31,8 @@ def cell_with(extra):
     return text.replace(".ends", extra + "\n.ends")
 
 
-def run_bench(bench, cell_text, folder):
-    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+def run_bench(bench, cell_text, folder, benches=BENCHES):
+    body = (benches / f"{bench}.sp").read_text().splitlines()[1:]
     deck = [f"{bench} bench under test", ".param vdd=1.8", ".temp 27", *corner_lines(), ".include cells.spice", *body]
     (folder / "cells.spice").write_text(cell_text)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -81,3 +81,21 @@ def test_wm_trip_matches_the_transient_writes(tmp_path):
     assert figure(output, "wm_holds_20mv_above") == 1
     margin = figure(output, "write_margin_v")
     assert margin is not None and 0.2 < margin < 1.2
+
+
+@pytest.mark.xfail(reason="listed miss ligret:drv-timestep in signoff/pending: the transient DRV moves with the time step", strict=False)
+def test_drv_does_not_move_with_the_time_step(tmp_path):
+    # A 100 GOhm drain on Q makes the stored 1 the weak state, with a static DRV near 0.19 V.
+    cell = cell_with("Rextra Q VSS 1e11")
+    drvs = []
+    original = (BENCHES / "drv.sp").read_text()
+    assert "tran 1n $tend 0 1u" in original
+    for step in ("1u", "100n"):
+        folder = tmp_path / step
+        folder.mkdir()
+        bench = original.replace("tran 1n $tend 0 1u", f"tran 1n $tend 0 {step}")
+        (folder / "drv.sp").write_text(bench)
+        output = run_bench("drv", cell, folder, benches=folder)
+        drvs.append(figure(output, "drv_q1_v"))
+    assert None not in drvs
+    assert drvs[0] == pytest.approx(drvs[1], abs=0.01)

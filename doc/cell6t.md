@@ -117,8 +117,16 @@ Things we learned while building them:
   supply.
 - With a 1 us maximum step the supply ramps took one or two steps, and the cell seemed to flip on the way
   back up. The decks cut both ramps into 50 ns pieces, whose corners are breakpoints. At tt this moved the
-  DRV mean + 3 sigma from 0.456 V to 0.186 V (schematic, 40 samples). A 10 ns maximum step through the whole
-  transient gave the same outcome as the 50 ns pieces on the sample we compared.
+  DRV mean + 3 sigma from 0.456 V to 0.186 V (schematic, 40 samples).
+- The transient DRV still moves with the maximum step. Below the static DRV the stored 1 node lags above
+  the supply after the 1 us ramp down and decays over hundreds of microseconds, so at the end of the 1 ms
+  interval the cell sits near its one solution with a split of a few mV. The read after the ramp up then
+  goes either way. On two extracted samples (`signoff sim ... drv --samples 2`) the DRV was 0.131, 0.054 and
+  0.107 V at tt and 0.108, 0.072 and 0.054 V at ss, for maximum steps of 1 us, 100 ns and 10 ns, against
+  static DRVs of 0.122 and 0.117 V. On a cell with a 100 GOhm drain on Q it was 0.140, 0.135 and 0.176 V for
+  1 us, 250 ns and 100 ns, against a static DRV of 0.194 V. The pytest case
+  `test_drv_does_not_move_with_the_time_step` fails on this and is a listed miss. The static figure, whose
+  worst corner gives 0.280 V mean + 3 sigma, also meets the 0.50 V limit.
 - The favoured state of a sample reads back right at any supply when the cell falls to its one solution and
   returns to it on the way up. Such a state prints the search bottom, 0.05 V, in 4 to 6 of 40 samples per
   corner. The sample's DRV is the larger of the two states and is not affected.
