@@ -78,7 +78,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 pytest: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rx
 
 # Sign-off
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN exits 0 while every failure is
