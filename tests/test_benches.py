@@ -59,8 +59,12 @@ def test_leak_reports_the_worse_state(tmp_path, node, leaky_state):
 
 
 def test_leak_gives_no_figure_for_a_lost_state(tmp_path):
+    # 1 kOhm from Q to VSS leaves only the stored 0. The held state is still
+    # measured, so a deck that did not run cannot pass this case.
     output = run_bench("leak", cell_with("Rshort Q VSS 1e3"), tmp_path)
-    assert figure(output, "leak_q1_pa") is None
+    assert figure(output, "leak_q0_pa") is not None, output[-2000:]
+    assert "leak_q1_pa = lost" in output
+    assert "a stored state was lost" in output
     assert figure(output, "leak_pa") is None
 
 
