@@ -77,6 +77,25 @@ def test_drv_reports_the_worse_state(tmp_path, node, weak_state):
     weak, other = (q0, q1) if weak_state == "q0" else (q1, q0)
     assert weak > other + 0.02
     assert worst == weak
+    for kind in ("static", "tran"):
+        states = [figure(output, f"drv_{kind}_{state}_v") for state in ("q0", "q1")]
+        assert None not in states, output[-2000:]
+        assert figure(output, f"drv_{kind}_v") == max(states)
+
+
+def test_drv_state_takes_the_larger_of_static_and_transient(tmp_path):
+    # 30 fF from Q to WL pulls a stored 1 down when WL falls after the write, which
+    # only the transient sees. The stored 0 keeps a transient DRV below its static one.
+    output = run_bench("drv", cell_with("Cextra Q WL 30f"), tmp_path)
+    names = ("static_q0_v", "static_q1_v", "static_v", "tran_q0_v", "tran_q1_v", "tran_v", "q0_v", "q1_v", "v")
+    drv = {name: figure(output, f"drv_{name}") for name in names}
+    assert None not in drv.values(), output[-2000:]
+    assert drv["tran_q1_v"] > drv["static_q1_v"] + 0.1
+    assert drv["q1_v"] == drv["tran_q1_v"]
+    assert drv["static_q0_v"] > drv["tran_q0_v"] + 0.02
+    assert drv["q0_v"] == drv["static_q0_v"]
+    for kind in ("static_", "tran_", ""):
+        assert drv[f"{kind}v"] == max(drv[f"{kind}q0_v"], drv[f"{kind}q1_v"])
 
 
 def test_wm_trip_matches_the_transient_writes(tmp_path):
@@ -87,19 +106,35 @@ def test_wm_trip_matches_the_transient_writes(tmp_path):
     assert margin is not None and 0.2 < margin < 1.2
 
 
-@pytest.mark.xfail(reason="listed miss ligret:drv-timestep in signoff/pending: the transient DRV moves with the time step", strict=False)
-def test_drv_does_not_move_with_the_time_step(tmp_path):
+@pytest.fixture(scope="module")
+def drv_at_two_time_steps(tmp_path_factory):
     # A 100 GOhm drain on Q makes the stored 1 the weak state, with a static DRV near 0.19 V.
     cell = cell_with("Rextra Q VSS 1e11")
-    drvs = []
     original = (BENCHES / "drv.sp").read_text()
     assert "tran 1n $tend 0 1u" in original
+    outputs = []
     for step in ("1u", "100n"):
-        folder = tmp_path / step
-        folder.mkdir()
+        folder = tmp_path_factory.mktemp(f"drv_step_{step}")
         bench = original.replace("tran 1n $tend 0 1u", f"tran 1n $tend 0 {step}")
         (folder / "drv.sp").write_text(bench)
-        output = run_bench("drv", cell, folder, benches=folder)
-        drvs.append(figure(output, "drv_q1_v"))
-    assert None not in drvs
+        outputs.append(run_bench("drv", cell, folder, benches=folder))
+    return outputs
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        pytest.param(
+            "drv_tran_q1_v",
+            marks=pytest.mark.xfail(
+                reason="listed miss ligret:drv-timestep in signoff/pending: the transient DRV moves with the time step",
+                strict=False,
+            ),
+        ),
+        "drv_q1_v",
+    ],
+)
+def test_drv_does_not_move_with_the_time_step(drv_at_two_time_steps, name):
+    drvs = [figure(output, name) for output in drv_at_two_time_steps]
+    assert None not in drvs, drv_at_two_time_steps[-1][-2000:]
     assert drvs[0] == pytest.approx(drvs[1], abs=0.01)

@@ -98,7 +98,8 @@ foreach state 0 1
     reset
   end
 
-  * static search: the nodeset state at each supply, held or lost
+  * STATIC SEARCH
+  * The nodeset state is held or lost at each supply.
   * A lost state leaves one solution with a split of a few mV at fs, whose sign
   * means nothing, so a held state must split by more than half the supply.
   set phase = 1
@@ -154,7 +155,8 @@ foreach state 0 1
   set static = $hi
   alter @vsup[dc] = $vhigh
 
-  * transient confirmation at the static value and 20 mV either side
+  * TRANSIENT CONFIRMATION
+  * Transients at the static value and 20 mV either side, bisection where they disagree.
   if $state = 0
     alter @vblw[pwl] = [ 0 0 2e-9 0 2.2e-9 -$vhigh 3e-8 -$vhigh 3.02e-8 0 ]
     alter @vblbw[pwl] = [ 0 0 1 0 ]
@@ -272,23 +274,38 @@ foreach state 0 1
       set phase = 2
     end
   end
-  set drv_state_$state = $hi
+  * STATE DRV
+  * A state's DRV is the larger of its static and transient values, because a
+  * lost state can decay more slowly than the standby interval.
   set static_state_$state = $static
+  set tran_state_$state = $hi
+  set drv_state_$state = $hi
+  if $static gt $hi
+    set drv_state_$state = $static
+  end
 end
 
-echo \\"drv_q0_v = $drv_state_0\\"
-echo \\"drv_q1_v = $drv_state_1\\"
-let drv = $drv_state_0
-if $drv_state_1 gt $drv_state_0
-  let drv = $drv_state_1
-end
-echo \\"drv_v = $&drv\\"
+* RESULTS
 echo \\"drv_static_q0_v = $static_state_0\\"
 echo \\"drv_static_q1_v = $static_state_1\\"
-let static = $static_state_0
+let worst = $static_state_0
 if $static_state_1 gt $static_state_0
-  let static = $static_state_1
+  let worst = $static_state_1
 end
-echo \\"drv_static_v = $&static\\"
+echo \\"drv_static_v = $&worst\\"
+echo \\"drv_tran_q0_v = $tran_state_0\\"
+echo \\"drv_tran_q1_v = $tran_state_1\\"
+let worst = $tran_state_0
+if $tran_state_1 gt $tran_state_0
+  let worst = $tran_state_1
+end
+echo \\"drv_tran_v = $&worst\\"
+echo \\"drv_q0_v = $drv_state_0\\"
+echo \\"drv_q1_v = $drv_state_1\\"
+let worst = $drv_state_0
+if $drv_state_1 gt $drv_state_0
+  let worst = $drv_state_1
+end
+echo \\"drv_v = $&worst\\"
 echo \\"drv_transients = $transients\\"
 .endc"}
