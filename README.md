@@ -15,10 +15,14 @@ Two commands do all the set-up on a fresh clone and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | checks the tools, makes the venv under `build/venv`, netlists the schematics and benches, draws the layout and runs the cell's sign-off |
+| `make` | checks the tools, makes the venv under `build/venv`, netlists the schematics and benches into `build/views`, draws the layout and runs the cell's sign-off |
 | `make test` | the same set-up, then pytest, then `signoff run signoff/cell6t.toml`, then prints `signoff/pending` |
 
 `make test` is what CI runs (`.ci/run`). It works with an empty HOME.
+
+The committed netlist and decks are views of the schematics. After a schematic change, `make netlists decks`
+copies the views built under `build/views` into `blocks/`. Neither `make` nor `make test` writes into
+`blocks/`, and signoff's `rebuilt` check fails where a committed view differs from the one just built.
 
 ## Tools
 
