@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. params.tcl]
 
-# Device sizes
+# DEVICE SIZES
 set pd0_w $pd_w
 set pd1_w $pd_w
 
@@ -11,7 +11,7 @@ foreach name {pd0_w pd1_w pd_l pg_w pg_l pu_w pu_l} {
     set size($name) [nm [set $name]]
 }
 
-# Design rules, logic set
+# DESIGN RULES, LOGIC SET
 set contact 170
 set contact_gate 55
 set diff_contact 40
@@ -77,7 +77,7 @@ proc both {layer x0 y0 x1 y1} {
 
 set half [expr {$contact / 2}]
 
-# Columns
+# COLUMNS
 set pd_widest [expr {max($size(pd0_w), $size(pd1_w))}]
 set pd_narrowest [expr {min($size(pd0_w), $size(pd1_w))}]
 set inner [expr {$edge_clear + max($pd_widest, $column_min)}]
@@ -101,7 +101,7 @@ set gap [round_up $gap 10]
 set width [expr {2 * $inner + $gap}]
 set centre [expr {$width / 2}]
 
-# Rows
+# ROWS
 set wl_bottom [expr {$half + $contact_gate}]
 set wl_top [expr {$wl_bottom + $size(pg_l)}]
 set node_row [expr {$wl_top + $contact_gate}]
@@ -135,7 +135,8 @@ set beside [expr {$gate_pc_left - $inner}]
 set below [round_up [expr {int(ceil(sqrt($pc_pdiff * $pc_pdiff - $beside * $beside)))}] 5]
 set ndiff_top [expr {max($source_row + $contact + $diff_contact, $pd_top + $tap_gate, $source_floor, $cross_low + $half + $below)}]
 
-# Tap contact, offset from the source contact by the contact spacing
+# TAP CONTACT
+# The tap contact keeps the contact spacing from the source contact, rising where they overlap.
 set offset [expr {$ptap_left - ($source_left + $contact)}]
 if {$offset >= $contact} {
     set rise 0
@@ -167,7 +168,7 @@ proc inverter {right pd_width own_row branch_row} {
     global node_pdc_left node_pdc_right gate_pc_left gate_pc_right bit_line
     global wl_top pd_bottom pd_top node_row source_row ndiff_top ptap_row ptap_top pdiff_top pdiff_middle
 
-    # Access and pull-down diffusion
+    # ACCESS AND PULL-DOWN DIFFUSION
     side $right ndiff [expr {$inner - $size(pg_w)}] [expr {-$half - $diff_contact}] $inner $pd_bottom
     if {$pd_width > $size(pg_w)} {
         side $right ndiff [expr {$inner - $pd_width}] [expr {$wl_top + $poly_diff}] $inner $pd_bottom
@@ -175,7 +176,7 @@ proc inverter {right pd_width own_row branch_row} {
     side $right ndiff [expr {$inner - $pd_width}] $pd_bottom $inner $ndiff_top
     side $right ndiff $edge_clear [expr {$pd_top + $poly_diff}] $inner $ndiff_top
 
-    # Gate of the other node
+    # GATE OF THE OTHER NODE
     side $right poly [expr {$inner - $pd_width - $poly_end}] $pd_bottom $spine_right $pd_top
     side $right poly $spine $pd_bottom $spine_right [expr {$pdiff_top + $poly_end}]
     side $right poly [expr {$gate_pc_left - $pc_poly}] [expr {$own_row - $half - $pc_poly_end}] \
@@ -183,7 +184,7 @@ proc inverter {right pd_width own_row branch_row} {
     side $right pc $gate_pc_left [expr {$own_row - $half}] $gate_pc_right [expr {$own_row + $half}]
     side $right li $gate_pc_left [expr {$own_row - $half - $li_end}] $gate_pc_right [expr {$own_row + $half + $li_end}]
 
-    # Bit line contact
+    # BIT LINE CONTACT
     set via_half [expr {$via_size / 2}]
     side $right ndc [expr {$bit_line - $half}] -$half [expr {$bit_line + $half}] $half
     side $right li [expr {$bit_line - $half - $li_end}] -$half [expr {$bit_line + $half + $li_end}] $half
@@ -192,14 +193,14 @@ proc inverter {right pd_width own_row branch_row} {
         [expr {$bit_line + $via_half + $via_metal_end}] $via_half
     side $right via1 [expr {$bit_line - $via_half}] -$via_half [expr {$bit_line + $via_half}] $via_half
 
-    # Storage node
+    # STORAGE NODE
     side $right ndc $strip_left $node_row $strip_right [expr {$node_row + $contact}]
     side $right pdc $node_pdc_left [expr {$pdiff_middle - $half}] $node_pdc_right [expr {$pdiff_middle + $half}]
     side $right li $strip_left [expr {$node_row - $li_end}] $strip_right [expr {$pdiff_middle + $half + $li_end}]
     side $right li $strip_left [expr {$pdiff_middle - $half - $li_end}] $node_pdc_right [expr {$pdiff_middle + $half + $li_end}]
     side $right li $strip_right [expr {$branch_row - $half}] [expr {$width - $gate_pc_left}] [expr {$branch_row + $half}]
 
-    # Source contact
+    # SOURCE CONTACT
     side $right ndc $source_left $source_row [expr {$source_left + $contact}] [expr {$source_row + $contact}]
     side $right li $source_left [expr {$source_row - $li_end}] [expr {$ptap_left + $contact}] [expr {$ptap_row + $contact + $li_end}]
     side $right mcon $ptap_left $ptap_row [expr {$ptap_left + $contact}] [expr {$ptap_row + $contact}]
@@ -212,7 +213,7 @@ proc inverter {right pd_width own_row branch_row} {
     }
 }
 
-# Word line
+# WORD LINE
 paint_nm poly 0 $wl_bottom $width $wl_top
 paint_nm poly [expr {$centre - $half - $pc_poly_end}] [expr {$wl_pc_bottom - $pc_poly}] \
     [expr {$centre + $half + $pc_poly_end}] [expr {$wl_pc_top + $pc_poly}]
@@ -224,17 +225,17 @@ set wl_metal_bottom [expr {$wl_pc_top - $mcon_metal}]
 set wl_metal_top [expr {$wl_mcon_top + $mcon_metal}]
 paint_nm metal1 0 $wl_metal_bottom $width $wl_metal_top
 
-# Cross-coupled inverters
+# CROSS-COUPLED INVERTERS
 inverter 0 $size(pd0_w) $cross_low $cross_high
 inverter 1 $size(pd1_w) $cross_high $cross_low
 
-# Pull-up diffusion and supply contact
+# PULL-UP DIFFUSION AND SUPPLY CONTACT
 both pdiff $pdiff_left $pdiff_bottom $centre $pdiff_top
 paint_nm pdc [expr {$centre - $half}] [expr {$pdiff_middle - $half}] [expr {$centre + $half}] [expr {$pdiff_middle + $half}]
 paint_nm li [expr {$centre - $half}] [expr {$pdiff_middle - $half - $li_end}] [expr {$centre + $half}] [expr {$pdiff_middle + $half + $li_end}]
 paint_nm mcon [expr {$centre - $half}] [expr {$pdiff_middle - $half}] [expr {$centre + $half}] [expr {$pdiff_middle + $half}]
 
-# Well taps
+# WELL TAPS
 set ntap_right [expr {$pdiff_left - $diff_space}]
 set ntap_top [expr {$height - $edge_clear}]
 set ntap_x [expr {($edge_clear + $ntap_right) / 10 * 5}]
@@ -245,7 +246,7 @@ both li [expr {$ntap_x - $half}] [expr {$ntap_y - $half - $li_end}] [expr {$ntap
 both mcon [expr {$ntap_x - $half}] [expr {$ntap_y - $half}] [expr {$ntap_x + $half}] [expr {$ntap_y + $half}]
 paint_nm nwell 0 $nwell_bottom $width $height
 
-# Rails and bit lines
+# RAILS AND BIT LINES
 set vss_bottom [expr {$ptap_row - $mcon_metal}]
 set vss_top [expr {$ptap_row + $contact + $mcon_metal}]
 paint_nm metal1 0 $vss_bottom $width $vss_top
@@ -254,7 +255,7 @@ paint_nm metal1 0 $vdd_bottom $width $height
 set via_half [expr {$via_size / 2}]
 both metal2 [expr {$bit_line - $via_half}] [expr {-$via_half - $via_metal_end}] [expr {$bit_line + $via_half}] $height
 
-# Labels
+# LABELS
 proc mark {name layer x0 y0 x1 y1} {
     box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
     label $name c $layer
@@ -273,7 +274,7 @@ port_mark VSS metal1 0 $vss_bottom $via_size $vss_top 5 ground
 mark Q li $strip_left $node_row $strip_right [expr {$node_row + $contact}]
 mark QB li [expr {$width - $strip_right}] $node_row [expr {$width - $strip_left}] [expr {$node_row + $contact}]
 
-# Boundary at the array pitch
+# BOUNDARY AT THE ARRAY PITCH
 property FIXED_BBOX "0 0 [expr {$width / 5}] [expr {$height / 5}]"
 puts "cell6t: pitch [expr {$width / 1000.0}] um x [expr {$height / 1000.0}] um"
 

@@ -40,12 +40,13 @@ C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".param stor
 let vhigh = @vsup[dc]
 set vhigh = \\"$&vhigh\\"
 set lost = 0
+* STANDBY CURRENT PER STATE
 foreach state 0 1
   if $state = 1
     alterparam stored_q = $vhigh
     reset
   end
-  * lines 1: bit lines at the supply (the standby bias), 0: at 0 V
+  * Lines 1 puts the bit lines at the supply (the standby bias), and 0 at 0 V.
   foreach lines 1 0
     let level = $lines * $vhigh
     set level = \\"$&level\\"
@@ -64,6 +65,7 @@ foreach state 0 1
     destroy all
   end
 end
+* RESULTS
 echo \\"leak_q0_pa = $leak_1_0\\"
 echo \\"leak_q1_pa = $leak_1_1\\"
 if $lost = 1

@@ -55,7 +55,8 @@ set wr_singlescale
 set wr_vecnames
 let vhigh = @vsup[dc]
 set vhigh = \\"$&vhigh\\"
-* word line 1: read bias, 0: hold bias
+* BUTTERFLY CURVES
+* Word line 1 gives the read bias and 0 the hold bias.
 foreach wordline 1 0
   set bias = read
   if $wordline = 0

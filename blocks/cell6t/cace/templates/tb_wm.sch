@@ -36,7 +36,8 @@ C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".nodeset v(
 let vhigh = @vsup[dc]
 set vhigh = \\"$&vhigh\\"
 
-* bit-line trip: Q holds 1 while BL falls
+* BIT-LINE TRIP
+* Q holds 1 while BL falls.
 dc vbl $vhigh 0 -0.001
 let split = v(xdut.q) - v(xdut.qb)
 let count = length(split)
@@ -53,7 +54,8 @@ end
 set trip = \\"$&trip\\"
 destroy all
 
-* transient writes 20 mV either side of the trip
+* TRANSIENT WRITES
+* Writes 20 mV either side of the trip must flip and hold the cell.
 let below = $trip - 0.02
 let above = $trip + 0.02
 set below = \\"$&below\\"
@@ -73,6 +75,7 @@ let held_above = q_above gt qb_above
 set held_above = \\"$&held_above\\"
 destroy all
 
+* RESULTS
 echo \\"wm_flips_20mv_below = $flipped_below\\"
 echo \\"wm_holds_20mv_above = $held_above\\"
 let valid = ($trip gt 0) and ($flipped_below eq 1) and ($held_above eq 1)
