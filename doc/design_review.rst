@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan had one review round before design work, recorded in the project's design-review note. We keep
-one row per finding here with the test or run that covers it. A row whose cover belongs to a part not built
+The plan had one review round before design work (R1 to R10) and a second round after the cell was signed
+off (R11 to R15), both recorded in *Design review of the LIGRET plan*. We keep one row per finding here with
+the test or run that covers it. A row whose cover belongs to a part not built
 yet says so, and ``signoff/pending`` holds that part.
 
 .. list-table:: First review (R1 to R10)
@@ -32,18 +33,19 @@ yet says so, and ``signoff/pending`` holds that part.
    * - R3
      - One Gaussian fitted to the folded per-sample DRV puts the floor 56 to 74 mV low.
      - breaks a binding row
-     - The bench prints each state's DRV. The floor sums the two states' tails.
+     - The bench prints each state's DRV, the larger of its static and transient values. The floor sums
+       the two states' tails.
      - Not built yet: the floor, its pytest case and ``make mc-long`` (pending ``ligret:vret``,
        ``ligret:mc-long``).
    * - R4
      - The array test without mismatch passes at any Vret above the nominal DRV.
      - breaks a binding row
-     - The array test with mismatch at fs is a binding row.
+     - The array test with mismatch is a binding row, at ss, sf and fs since R11.
      - Not built yet (pending ``array16x16``, ``array16x16:faults``).
    * - R5
      - A ladder unit halved lifts the rail without failing any row.
      - breaks CI
-     - A two-sided band row and a ladder of equal units.
+     - A two-sided band row. R13 replaced the ladder of equal units by two legs.
      - Not built yet (pending ``stbyrail``, ``stbyrail:faults``).
    * - R6
      - A passive ladder draws far more than the leakage it saves.
@@ -71,6 +73,53 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a binding row
      - CI recomputes the floor from its own DRV samples.
      - Not built yet (pending ``ligret:vret``).
+
+.. list-table:: Second round (R11 to R15)
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R11
+     - The array's 1 ms standby sees only the transient DRV, so the mismatch pattern test passes with Vret
+       at the sf mean static DRV, where half the sf cells hold a state that is no DC solution.
+     - breaks a binding row
+     - After each standby the array bench solves one DC point at Vret and counts every cell split by less
+       than half of Vret as a bit error. The mismatch row runs at ss, sf and fs. The cell's own DRV rows
+       now take each state's larger of static and transient DRV.
+     - The locked array limits with the mismatch row at ss, sf and fs are copied into ``signoff/``. The
+       array, its bench and the fault with Vret at the sf mean static DRV are not built yet (pending
+       ``array16x16``, ``array16x16:faults``). For the cell, ``test_drv_state_takes_the_larger_of_static_and_transient``
+       in ``tests/test_benches.py`` and the drv rows of ``signoff/cell6t.toml``.
+   * - R12
+     - ``vret.spice`` and CI's check came from different Monte Carlo draws, so a two-sided check of the floor
+       fails about three landings in four.
+     - breaks CI
+     - The floor comes from the extracted cell, the own engine and fixed seeds, and CI recomputes it with
+       the same inputs in whole millivolts, DC only, in at most 3 minutes on 2 cores.
+     - Not built yet (pending ``ligret:vret``).
+   * - R13
+     - One halved unit of a ladder of equal units moves a 0.40 V tap by about 24 mV, inside the band, so the
+       halved-resistor fault cannot be caught.
+     - breaks CI
+     - The ladder has two legs of series segments, and the two faults halve a whole leg.
+     - Not built yet (pending ``stbyrail``, ``stbyrail:faults``).
+   * - R14
+     - ``ecc`` runs before any rail exists, and leaving the rail's draw out of P(v) can understate P at Vret
+       by up to 4 times.
+     - breaks a command
+     - A rail-draw budget of 1.5 pA per cell enters P(v) until the rail is measured, and ``rail`` and CI fail
+       when the measured draw exceeds it. ``drv`` computes p(v) and the floor.
+     - Not built yet (pending ``ligret:ecc``, ``ligret:drv``, ``stbyrail``).
+   * - R15
+     - Nothing checks the floor's arithmetic once CI only repeats the tool's own run.
+     - breaks CI
+     - A hand check on synthetic hold-SNM samples (p(v) within 10% of the closed form), cases just above
+       and below 1.5e-8, the worst corner from unequal corners in both orders, and a garbled input.
+     - Not built yet (pending ``ligret:drv``, ``ligret:vret``).
 
 Second review
 -------------
