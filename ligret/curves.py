@@ -135,7 +135,7 @@ def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.nd
     q_forward, qb_forward = (np.asarray(column, dtype=float) for column in forward)
     qb_reverse, q_reverse = (np.asarray(column, dtype=float) for column in reverse)
 
-    # Rotated axes
+    # ROTATED AXES
     # Along a line QB - Q = offset, the gap in Q + QB between the curves is twice
     # the side of the square whose diagonal lies on that line.
     offset_forward = qb_forward - q_forward
@@ -151,14 +151,14 @@ def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.nd
     if not low < high:
         raise CurveError("the curves do not overlap along the diagonal")
 
-    # Common grid
+    # COMMON GRID
     # The breakpoints of both curves are on the grid, so the largest gap of the
     # piecewise-linear curves is found exactly.
     grid = np.union1d(np.concatenate([offset_forward, offset_reverse]), np.linspace(low, high, GRID_POINTS))
     grid = grid[(grid >= low) & (grid <= high)]
     side = (np.interp(grid, offset_forward, sum_forward) - np.interp(grid, offset_reverse, sum_reverse)) / 2
 
-    # Lobes
+    # LOBES
     sign = np.where(side > ZERO_V, 1, np.where(side < -ZERO_V, -1, 0))
     runs = _significant_runs(side, sign)
     crossings = len(runs) - 1
@@ -170,7 +170,7 @@ def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.nd
             "so the cell is not bistable and has no SNM to measure"
         )
 
-    # Outer lobes
+    # OUTER LOBES
     # A weak cell at read bias can hold a third stable point between the two
     # states, which adds two small inner lobes. The states' lobes are the outer ones.
     outer = (runs[-1], runs[0])
@@ -219,7 +219,7 @@ def brute_lobes(
     qb_of_q = np.interp(q, q_forward, qb_forward)
     q_of_qb = np.interp(qb, qb_reverse, q_reverse)
 
-    # Metastable point
+    # METASTABLE POINT
     # It is where Q taken through both inverters crosses Q going upward.
     loop = np.interp(qb_of_q, qb_reverse, q_reverse) - q
     sign = np.where(loop > ZERO_V, 1, np.where(loop < -ZERO_V, -1, 0))
@@ -233,7 +233,7 @@ def brute_lobes(
     q_meta = np.interp(0.0, [loop[below], loop[above]], [q[below], q[above]])
     qb_meta = np.interp(q_meta, q_forward, qb_forward)
 
-    # Raster
+    # RASTER
     # Rows are QB and columns Q. Points outside either sweep belong to no lobe.
     swept_q = (q >= q_forward[0]) & (q <= q_forward[-1])
     swept_qb = (qb >= qb_reverse[0]) & (qb <= qb_reverse[-1])

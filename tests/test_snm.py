@@ -27,6 +27,16 @@ def tanh(floor, threshold, gain):
     return SWEEP, floor + (1.8 - floor) * 0.5 * (1 - np.tanh(gain * (SWEEP - threshold)))
 
 
+def pair_with_side(offsets, sides):
+    # Curves either side of the line Q + QB = 1.8, so that the square on the diagonal
+    # QB - Q = offset has the given side. The side must rise more slowly than the
+    # offset for both forced voltages to ascend.
+    offsets, sides = np.asarray(offsets, dtype=float), np.asarray(sides, dtype=float)
+    forward = (1.8 + sides - offsets)[::-1] / 2, (1.8 + sides + offsets)[::-1] / 2
+    reverse = (1.8 - sides + offsets) / 2, (1.8 - sides - offsets) / 2
+    return forward, reverse
+
+
 def write_sweep(path, curve):
     rows = "".join(f" {forced:.8e}  {response:.8e}\n" for forced, response in zip(*curve))
     path.write_text(" v-sweep         v(xdut.qb)\n" + rows)
@@ -71,6 +81,28 @@ def test_piecewise_linear_pair():
     assert lobes.snm == pytest.approx(0.45, abs=1e-9)
 
 
+@pytest.mark.parametrize(
+    "offsets, sides, a, b",
+    [
+        ([-1.8, -1.2, -0.6, -0.4, 0.0, 1.0, 1.8], [0, -0.5, 5e-4, -0.2, 0, 0.6, 0], 0.6, 0.5),
+        ([-1.8, -1.0, 0.0, 0.4, 0.6, 1.2, 1.8], [0, -0.6, 0, 0.2, -5e-4, 0.5, 0], 0.5, 0.6),
+        (
+            [-1.8, -1.6, -1.2, -0.8, -0.6, -0.5, -0.3, 0.0, 0.2, 0.4, 1.8],
+            [0, -0.2, 0, 0.25, 0, -0.05, 0, 0.1, -5e-4, 0.15, 0],
+            0.15,
+            0.2,
+        ),
+    ],
+    ids=["larger-part-first", "larger-part-last", "larger-inner-lobe"],
+)
+def test_lobe_split_by_noise_keeps_its_larger_part(offsets, sides, a, b):
+    # A run of 0.5 mV, as solver noise leaves where the curves nearly touch, splits
+    # one lobe in two. In the last case a third stable point adds inner lobes, one
+    # of them larger than the split lobe a.
+    lobes = butterfly_lobes(*pair_with_side(offsets, sides))
+    assert (lobes.a, lobes.b) == pytest.approx((a, b), abs=1e-9)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_unequal_lobes_report_the_smaller(tmp_path, swap):
     pair = (piecewise(0.4, 1.0), piecewise(0.6, 1.2))
@@ -109,6 +141,13 @@ def test_rotated_axes_against_brute_search():
     assert rotated.a == pytest.approx(brute.a, abs=2e-3)
     assert rotated.b == pytest.approx(brute.b, abs=2e-3)
     assert abs(rotated.a - rotated.b) > 0.1
+
+
+def test_brute_search_reaches_the_ends_of_the_sweeps():
+    # The lobes of ideal step inverters are squares that run to the ends of both sweeps.
+    lobes = brute_lobes(step(), step())
+    assert lobes.a == pytest.approx(0.9, abs=2e-3)
+    assert lobes.b == pytest.approx(0.9, abs=2e-3)
 
 
 def test_one_lobe_fails(tmp_path):
@@ -160,6 +199,15 @@ def test_bad_sweep_fails(tmp_path, body, message):
     path = tmp_path / "snm_read_fwd.dat"
     path.write_text(" v-sweep v(xdut.qb)\n" + body)
     with pytest.raises(CurveError, match=message):
+        read_sweep(path)
+
+
+def test_ten_rows_are_the_fewest(tmp_path):
+    path = tmp_path / "snm_read_fwd.dat"
+    write_sweep(path, (SWEEP[:10], SWEEP[:10]))
+    assert read_sweep(path)[0] == pytest.approx(SWEEP[:10])
+    write_sweep(path, (SWEEP[:9], SWEEP[:9]))
+    with pytest.raises(CurveError, match="9 data rows, at least 10 needed"):
         read_sweep(path)
 
 
