@@ -59,14 +59,13 @@ the 2x2 could not show, and the layout was changed to clear it. The array block 
 
 ## Results
 
-All figures are after extraction (Magic, capacitance only), from `signoff run signoff/cell6t.toml` on the
-commit that added this note's benches (7305fd5), run by `.ci/run` on a clean clone pinned to 2 cores. The
-whole sign-off took 127 s there.
+All figures are after extraction (Magic, capacitance only). The rows at 27 C and 1.8 V come from
+`signoff run signoff/cell6t.toml -j 3` at commit 7a33b9a, which took 84 s on this 8-core machine.
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| DRV, mean + 3 sigma of 40 samples | at most 0.50 V | 0.206 V | ss |
-| DRV stretch | at most 0.35 V | 0.206 V | ss |
+| DRV, mean + 3 sigma of 40 samples | at most 0.50 V | 0.280 V | sf |
+| DRV stretch | at most 0.35 V | 0.280 V | sf |
 | read SNM | at least 0.120 V | 0.325 V | sf |
 | read SNM guard | at least 0.25 V | 0.325 V | sf |
 | write margin | at least 0.35 V | 0.634 V | fs |
@@ -82,17 +81,72 @@ whole sign-off took 127 s there.
 | sf | 0.325 | 0.640 | 0.841 |
 | fs | 0.424 | 0.738 | 0.634 |
 
-The DRV of each of the 40 samples per corner, from the same run, in volts.
+A state's DRV is the larger of its static and transient values, and a sample's DRV is the larger of its two
+states. The table gives the 40 samples per corner of the same run, in volts. Sigma is the sample standard
+deviation (divisor 39), which signoff's mean + 3 sigma also uses.
 
-| corner | DRV mean | sigma | mean + 3 sigma | largest | static DRV mean | static mean + 3 sigma | samples with a state at 0.05 V | transients per sample |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.106 | 0.031 | 0.199 | 0.162 | 0.106 | 0.140 | 5 | 19.8 |
-| ss | 0.102 | 0.035 | 0.206 | 0.198 | 0.113 | 0.149 | 4 | 20.4 |
-| ff | 0.103 | 0.023 | 0.174 | 0.131 | 0.100 | 0.133 | 6 | 19.9 |
-| sf | 0.060 | 0.016 | 0.109 | 0.126 | 0.235 | 0.280 | 4 | 23.1 |
-| fs | 0.103 | 0.027 | 0.185 | 0.167 | 0.109 | 0.155 | 4 | 20.0 |
+| corner | DRV mean | sigma | mean + 3 sigma | largest | static mean | static mean + 3 sigma | transient mean | transient mean + 3 sigma | samples with a state at 0.05 V | transients per sample |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.120 | 0.019 | 0.177 | 0.162 | 0.106 | 0.140 | 0.106 | 0.199 | 2 | 19.8 |
+| ss | 0.122 | 0.024 | 0.193 | 0.198 | 0.113 | 0.149 | 0.102 | 0.206 | 2 | 20.4 |
+| ff | 0.112 | 0.015 | 0.157 | 0.131 | 0.100 | 0.133 | 0.103 | 0.174 | 3 | 19.9 |
+| sf | 0.235 | 0.015 | 0.280 | 0.270 | 0.235 | 0.280 | 0.060 | 0.109 | 4 | 23.1 |
+| fs | 0.114 | 0.018 | 0.169 | 0.167 | 0.109 | 0.155 | 0.103 | 0.185 | 0 | 20.0 |
 
+The static value sets the figure at sf, where a lost state decays more slowly than the 1 ms standby and the
+transient DRV lies 175 mV below on average. Elsewhere the transient sets it in 11 to 19 samples of 40. The
+DRV's mean + 3 sigma can lie below the transient column's, because the larger of two values spreads less.
 Leakage at tt is 2.40 pA with the bit lines at 1.8 V and 2.17 pA with them at 0 V, equal in both states.
+
+## Crossings
+
+The specification's rows hold at 27 C and 1.8 V. We ran every bench on the extracted cell at the five
+corners, at -40 C, 27 C and 125 C, and at 1.62 V and 1.8 V, with `signoff sim signoff/cell6t.toml BENCH
+--at temp=-40,27,125 --at vdd=1.62,1.8 -j 3` and 40 samples for drv, at commit 7a33b9a.
+
+| bench | worst crossing | figure | limit | verdict |
+|---|---|---|---|---|
+| snm | sf, 125 C, 1.62 V | read SNM 0.285 V | at least 0.120 V, guard at least 0.25 V | met at all 30 |
+| wm | fs, 125 C, 1.62 V | 0.516 V | at least 0.35 V | met at all 30 |
+| drv | fs, -40 C, 1.8 V | mean + 3 sigma 0.355 V | at most 0.50 V, stretch at most 0.35 V | met at all 20, stretch missed at 1 |
+| leak | fs, 125 C, 1.8 V | 252 pA | at most 100 pA, stated at tt and 27 C | met at tt and 27 C, over 100 pA at 7 of 10 hot crossings |
+
+DRV, mean + 3 sigma of 40 samples, in volts.
+
+| corner | -40 C, 1.62 V | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.8 V | 125 C, 1.62 V | 125 C, 1.8 V |
+|---|---|---|---|---|---|---|
+| tt | 0.214 | 0.215 | 0.179 | 0.177 | 0.134 | 0.134 |
+| ss | 0.241 | 0.241 | 0.170 | 0.193 | 0.138 | 0.139 |
+| ff | 0.212 | 0.191 | 0.147 | 0.157 | 0.137 | 0.137 |
+| sf | 0.347 | 0.347 | 0.280 | 0.280 | 0.206 | 0.206 |
+| fs | 0.331 | 0.355 | 0.170 | 0.169 | 0.237 | 0.237 |
+
+`signoff/cell6t.toml` keeps these crossings as rows of our own beside the specification's, with the same
+limits. The read SNM, guard and write-margin rows run at -40 C and 125 C at both supplies. The DRV rows run
+at 1.62 V only, which keeps the cell's sign-off inside its 10 minutes on 2 cores. With these rows
+`signoff run signoff/cell6t.toml -j 2`, pinned to 2 cores, took 7 min 3 s and gave 0.347 V at sf, -40 C
+as the worst DRV crossing. A stretch row prints the leakage at tt over the same crossings. What the
+crossings show:
+
+- Cold raises the static DRV. At sf and -40 C it is 0.347 V, 3 mV under the stretch row.
+- At fs and -40 C the transient sets the figure in 25 to 29 samples of 40, while the static DRV stays at
+  or below 0.126 V. There the transient result is not monotonic in the supply. Sample 2 at 1.62 V passed
+  at 0.093 V, failed at 0.113 V, passed at 0.133 V, failed at 0.3375 V and passed from 0.342 V up. At
+  0.3375 V the cell held through the 1 ms standby and flipped on the 1 us ramp back up. The bisection
+  returns one of these boundaries, and the stretch miss at 1.8 V (0.355 V) rests on it. `signoff/pending`
+  lists both.
+- At -40 C the storage nodes have not settled after 1 ms, so many transients pass on stored charge down to
+  the 0.05 V search bottom (all 40 samples at sf). The static value sets the figure there.
+- At tt and -40 C signoff notes that a few operating points converged only through ngspice's transient
+  fallback, because gmin is 1e-15 and the currents are fA. In sample 17 at 1.62 V both were static search
+  steps at 0.167 V, next to a state's static DRV, so they can move it by one search step (4.5 mV).
+- The schematic gives a higher cold DRV than the extracted cell (sf, -40 C, 1.8 V, 40 samples: 0.426 V
+  against 0.347 V). Five schematic samples had static DRVs between 0.364 and 0.396 V there, and between
+  0.288 and 0.315 V once rerun with the extracted source and drain areas and perimeters. So the junction
+  geometry that only the extracted netlist carries explains most of the gap.
+- Leakage at 125 C is 106 pA at tt and 1.8 V (99.98 pA at 1.62 V) and up to 252 pA at fs. The leakage row
+  is stated at tt and 27 C, where the cell leaks 2.40 pA, so the hot figures gate nothing. The standby rail
+  must still carry them.
 
 ## Benches
 
@@ -104,7 +158,9 @@ One xschem testbench per measurement under `cace/templates/` is netlisted into `
   side must flip and hold the cell, or the bench prints no figure.
 - `leak` sums the currents into VDD, BL and BLB for each stored state.
 - `drv` searches each state's static DRV by DC bisection, confirms it with transients at the static value
-  and 20 mV either side, and bisects by transient where those disagree.
+  and 20 mV either side, and bisects by transient where those disagree. It prints both values of each
+  state (`drv_static_*`, `drv_tran_*`), each state's DRV as the larger of the two (`drv_q0_v`,
+  `drv_q1_v`) and their maximum (`drv_v`).
 
 Things we learned while building them:
 
@@ -125,11 +181,12 @@ Things we learned while building them:
   0.107 V at tt and 0.108, 0.072 and 0.054 V at ss, for maximum steps of 1 us, 100 ns and 10 ns, against
   static DRVs of 0.122 and 0.117 V. On a cell with a 100 GOhm drain on Q it was 0.140, 0.135 and 0.176 V for
   1 us, 250 ns and 100 ns, against a static DRV of 0.194 V. The pytest case
-  `test_drv_does_not_move_with_the_time_step` fails on this and is a listed miss. The static figure, whose
-  worst corner gives 0.280 V mean + 3 sigma, also meets the 0.50 V limit.
+  `test_drv_does_not_move_with_the_time_step` fails on the transient value and is a listed miss. On the
+  state's DRV, the larger of static and transient, the same case passes (0.194 V at 1 us and 100 ns).
 - The favoured state of a sample reads back right at any supply when the cell falls to its one solution and
   returns to it on the way up. Such a state prints the search bottom, 0.05 V, in 4 to 6 of 40 samples per
   corner. The sample's DRV is the larger of the two states and is not affected.
-- At sf the transient DRV lies 175 mV below the static one on average. There the lost state decays more
-  slowly than the 1 ms interval, so the transient figure is optimistic at sf. The static figure, 0.280 V
-  mean + 3 sigma, also meets the limit. `signoff/pending` lists this until the interval study exists.
+- At sf the transient DRV lies 175 mV below the static one on average, because the lost state decays more
+  slowly than the 1 ms interval. So each state's DRV is the larger of its static and transient values.
+  `ligret drv --interval` is to show the transient DRV rising toward the static one with longer
+  intervals, and `signoff/pending` lists it until it exists.
