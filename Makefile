@@ -30,6 +30,9 @@ BUILT_DECKS := $(DECKS:$(CELL)/%=$(VIEWS)/%)
 
 views: $(VIEWS)/netlist/cell6t.spice $(BUILT_DECKS)
 
+# make would delete the built decks after `make decks` as intermediate files.
+.SECONDARY: $(BUILT_DECKS)
+
 netlists: $(CELL)/netlist/cell6t.spice
 
 decks: $(DECKS)
