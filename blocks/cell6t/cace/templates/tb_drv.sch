@@ -286,26 +286,45 @@ foreach state 0 1
 end
 
 * RESULTS
-echo \\"drv_static_q0_v = $static_state_0\\"
-echo \\"drv_static_q1_v = $static_state_1\\"
-let worst = $static_state_0
+* Each figure is kept in a variable of its name for the CACE data file.
+set drv_static_q0_v = $static_state_0
+set drv_static_q1_v = $static_state_1
+set drv_static_v = $static_state_0
 if $static_state_1 gt $static_state_0
-  let worst = $static_state_1
+  set drv_static_v = $static_state_1
 end
-echo \\"drv_static_v = $&worst\\"
-echo \\"drv_tran_q0_v = $tran_state_0\\"
-echo \\"drv_tran_q1_v = $tran_state_1\\"
-let worst = $tran_state_0
+set drv_tran_q0_v = $tran_state_0
+set drv_tran_q1_v = $tran_state_1
+set drv_tran_v = $tran_state_0
 if $tran_state_1 gt $tran_state_0
-  let worst = $tran_state_1
+  set drv_tran_v = $tran_state_1
 end
-echo \\"drv_tran_v = $&worst\\"
-echo \\"drv_q0_v = $drv_state_0\\"
-echo \\"drv_q1_v = $drv_state_1\\"
-let worst = $drv_state_0
+set drv_q0_v = $drv_state_0
+set drv_q1_v = $drv_state_1
+set drv_v = $drv_state_0
 if $drv_state_1 gt $drv_state_0
-  let worst = $drv_state_1
+  set drv_v = $drv_state_1
 end
-echo \\"drv_v = $&worst\\"
-echo \\"drv_transients = $transients\\"
+set drv_transients = $transients
+echo \\"drv_static_q0_v = $drv_static_q0_v\\"
+echo \\"drv_static_q1_v = $drv_static_q1_v\\"
+echo \\"drv_static_v = $drv_static_v\\"
+echo \\"drv_tran_q0_v = $drv_tran_q0_v\\"
+echo \\"drv_tran_q1_v = $drv_tran_q1_v\\"
+echo \\"drv_tran_v = $drv_tran_v\\"
+echo \\"drv_q0_v = $drv_q0_v\\"
+echo \\"drv_q1_v = $drv_q1_v\\"
+echo \\"drv_v = $drv_v\\"
+echo \\"drv_transients = $drv_transients\\"
+.endc"}
+C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER
+* signoff supplies the models, seed, temperature, supply and cell itself,
+* so make decks leaves this block out of its decks.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.option seed=CACE\{seed\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.control
+echo \\"$drv_static_q0_v $drv_static_q1_v $drv_static_v $drv_tran_q0_v $drv_tran_q1_v $drv_tran_v $drv_q0_v $drv_q1_v $drv_v $drv_transients\\" > CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -66,17 +66,34 @@ foreach state 0 1
   end
 end
 * RESULTS
-echo \\"leak_q0_pa = $leak_1_0\\"
-echo \\"leak_q1_pa = $leak_1_1\\"
+* Each figure is kept in a variable of its name for the CACE data file.
+set leak_q0_pa = $leak_1_0
+set leak_q1_pa = $leak_1_1
+set leak_bitlines_low_q0_pa = $leak_0_0
+set leak_bitlines_low_q1_pa = $leak_0_1
+set leak_pa = lost
+echo \\"leak_q0_pa = $leak_q0_pa\\"
+echo \\"leak_q1_pa = $leak_q1_pa\\"
 if $lost = 1
   echo \\"leak bench: a stored state was lost, so no leakage figure\\"
 else
-  let worst = $leak_1_0
+  set leak_pa = $leak_1_0
   if $leak_1_1 gt $leak_1_0
-    let worst = $leak_1_1
+    set leak_pa = $leak_1_1
   end
-  echo \\"leak_pa = $&worst\\"
+  echo \\"leak_pa = $leak_pa\\"
 end
-echo \\"leak_bitlines_low_q0_pa = $leak_0_0\\"
-echo \\"leak_bitlines_low_q1_pa = $leak_0_1\\"
+echo \\"leak_bitlines_low_q0_pa = $leak_bitlines_low_q0_pa\\"
+echo \\"leak_bitlines_low_q1_pa = $leak_bitlines_low_q1_pa\\"
+.endc"}
+C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER
+* signoff supplies the models, seed, temperature, supply and cell itself,
+* so make decks leaves this block out of its decks.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.option seed=CACE\{seed\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.control
+echo \\"$leak_q0_pa $leak_q1_pa $leak_pa $leak_bitlines_low_q0_pa $leak_bitlines_low_q1_pa\\" > CACE\{filename\}_CACE\{N\}.data
 .endc"}

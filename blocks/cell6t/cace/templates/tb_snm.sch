@@ -75,3 +75,15 @@ foreach wordline 1 0
   alter rforceqb 1e15
 end
 .endc"}
+C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER
+* signoff supplies the models, seed, temperature, supply and cell itself,
+* so make decks leaves this block out of its decks.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.option seed=CACE\{seed\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+* The curves go to CACE\{simpath\}, where the snm script reads them.
+.control
+echo > CACE\{filename\}_CACE\{N\}.data
+.endc"}

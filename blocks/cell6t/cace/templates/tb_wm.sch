@@ -76,13 +76,29 @@ set held_above = \\"$&held_above\\"
 destroy all
 
 * RESULTS
-echo \\"wm_flips_20mv_below = $flipped_below\\"
-echo \\"wm_holds_20mv_above = $held_above\\"
+* Each figure is kept in a variable of its name for the CACE data file.
+set wm_flips_20mv_below = $flipped_below
+set wm_holds_20mv_above = $held_above
+set write_margin_v = none
+echo \\"wm_flips_20mv_below = $wm_flips_20mv_below\\"
+echo \\"wm_holds_20mv_above = $wm_holds_20mv_above\\"
 let valid = ($trip gt 0) and ($flipped_below eq 1) and ($held_above eq 1)
 set valid = \\"$&valid\\"
 if $valid = 1
-  echo \\"write_margin_v = $trip\\"
+  set write_margin_v = $trip
+  echo \\"write_margin_v = $write_margin_v\\"
 else
   echo \\"wm bench: no trip point, or the transient writes disagree with it (trip $trip V)\\"
 end
+.endc"}
+C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER
+* signoff supplies the models, seed, temperature, supply and cell itself,
+* so make decks leaves this block out of its decks.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.option seed=CACE\{seed\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.control
+echo \\"$write_margin_v $wm_flips_20mv_below $wm_holds_20mv_above\\" > CACE\{filename\}_CACE\{N\}.data
 .endc"}
