@@ -13,9 +13,9 @@ PY := $(VENV)/bin/python
 
 CELL := blocks/cell6t
 
-.PHONY: all test setup tools venv views netlists layout decks signoff-cell6t pytest pending xschem-home
+.PHONY: all test setup tools venv views netlists layout decks signoff-cell6t pytest pending xschem-home bench
 
-all: setup views layout signoff-cell6t pending
+all: setup views layout bench signoff-cell6t pending
 
 test: setup views layout pytest signoff-cell6t pending
 
@@ -82,10 +82,18 @@ tools:
 
 venv: $(VENV)/.installed
 
+# CACE goes in apart: where it does not install, the venv still works and
+# ligret runs its benches with the own engine.
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[cace]' \
+	  || echo "CACE did not install: ligret runs its benches with the own engine" >&2
 	touch $@
+
+# One bench through the default engine: CACE when it imports, else the own one.
+bench: venv
+	$(VENV)/bin/ligret bench cell6t snm --corner tt
 
 pytest: venv
 	$(PY) -m pytest -q -rx

@@ -1,0 +1,76 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ligret import bench
+
+DESCRIPTION = """\
+LIGRET sizes a SKY130 6T cell for low-voltage standby, finds the data-retention
+voltage of every Monte Carlo sample over corners and picks a standby supply.
+Every command runs a block's testbenches through its CACE datasheet,
+blocks/BLOCK/cace/BLOCK.yaml, with CACE when it imports and else with the own
+runner. Results go to runs/RUNID/."""
+
+BENCH_DESCRIPTION = """\
+Run one parameter of a block's datasheet, a testbench, at the given corners and
+print its figures, one line each with unit and corner, then the rows of the
+specification on them. Without --mc each corner runs once without mismatch.
+With --mc N each corner runs N mismatch samples, where sample i of seed S gets
+the ngspice seed (S - 1) * 100000 + i, so seed 1 gives signoff's samples.
+The report goes to runs/RUNID/ (results.csv, results.json, report.txt), whose
+first line names the engine that ran. The exit status is 1 when a run failed."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # One clear line, as for every other bad input.
+        print(f"{self.prog}: error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def project_root(start: Path) -> Path:
+    for folder in (start, *start.parents):
+        if (folder / "blocks").is_dir() and (folder / "signoff").is_dir():
+            return folder
+    raise bench.BadInput(f"no project here: neither {start} nor a folder above it holds blocks/ and signoff/")
+
+
+def build_parser() -> Parser:
+    parser = Parser(prog="ligret", description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND", parser_class=Parser)
+    commands.required = True
+    run = commands.add_parser("bench", help="run one datasheet parameter and print its figures",
+                              description=BENCH_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    run.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK")
+    run.add_argument("bench", metavar="BENCH", help="parameter of the datasheet (snm, wm, leak, drv for cell6t)")
+    run.add_argument("--corner", nargs="+", default=[], metavar="C",
+                     help="corners to run (default: the datasheet's corners)")
+    run.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
+    run.add_argument("--mc", type=int, metavar="N", help="mismatch samples per corner")
+    run.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the sample set (default 1)")
+    run.add_argument("--vdd", type=float, metavar="V", help="supply (default: the datasheet's typical)")
+    run.add_argument("--temp", type=float, metavar="C", help="temperature in C (default: the datasheet's typical)")
+    run.add_argument("--jobs", type=int, default=0, metavar="N",
+                     help="workers, one ngspice each (default and most: the cores this process may use)")
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+    prog = f"ligret {arguments.command}"
+    try:
+        project = project_root(Path.cwd())
+        if arguments.command == "bench":
+            request = bench.Request(
+                arguments.block, arguments.bench, tuple(arguments.corner), arguments.engine, arguments.mc,
+                arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
+            return bench.run(project, request)
+    except bench.BadInput as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 2
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
