@@ -13,7 +13,7 @@ PY := $(VENV)/bin/python
 
 CELL := blocks/cell6t
 
-.PHONY: all test setup tools venv views netlists layout decks signoff-cell6t pytest pending xschem-home bench
+.PHONY: all test setup tools venv views netlists layout decks signoff-cell6t pytest pending xschem-home bench performance
 
 all: setup views layout bench signoff-cell6t pending
 
@@ -94,6 +94,10 @@ $(VENV)/.installed: pyproject.toml
 # One bench through the default engine: CACE when it imports, else the own one.
 bench: venv
 	$(VENV)/bin/ligret bench cell6t snm --corner tt
+
+# doc/performance.md, outside CI: the drv bench at 40 samples through each engine.
+performance: venv
+	$(PY) tools/performance.py
 
 pytest: venv
 	$(PY) -m pytest -q -rx

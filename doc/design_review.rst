@@ -27,9 +27,13 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a command
      - The drv deck changes the standby level with ``alter`` on the supply and has one reset per sample,
        which changes only the nodeset of the stored state. signoff keeps a run's mismatch across reset.
-     - Two ``signoff sim`` runs of one DRV sample give the same DRV (doc/cell6t.md). The comparison through
-       the own runner and CACE waits for the engines (pending ``ligret:engines``). A ``setseed`` before the
-       reset, for CACE, comes with them.
+       Under CACE and the own runner each testbench's CACE block sets ``.option seed`` to the sample's
+       seed, which ngspice applies again at each reset, so a run keeps one draw.
+     - Two ``signoff sim`` runs of one DRV sample give the same DRV (doc/cell6t.md). ``tests/test_cli.py``
+       runs DRV samples 1 and 2 at fs (schematic) through the own runner, CACE and ``signoff sim`` and
+       asks for the same DRV within 5 mV; the three gave equal figures (0.106914 V and 0.135351 V) when
+       the case was written. ``tests/test_engines.py`` shows the mechanism on one fs_mm transistor: with
+       ``.option seed`` its current is the same before and after a reset, without it the reset redraws.
    * - R3
      - One Gaussian fitted to the folded per-sample DRV puts the floor 56 to 74 mV low.
      - breaks a binding row

@@ -169,3 +169,41 @@ def test_a_3sigma_row_takes_the_mean_plus_three_sample_sigmas():
     # mean 0.4, sigma 0.0282843: 0.484853
     assert just_under["figure"] == pytest.approx(0.484853, abs=1e-6) and just_under["verdict"] == "met"
     assert bench.judge(ROW_3SIGMA, [0.3], False)["verdict"] == "not judged"
+
+
+# R2: ONE MISMATCH DRAW A SAMPLE
+def mismatch_twice(tmp_path, seed_line):
+    """Drain current of one fs_mm nfet before and after a reset, in one ngspice run."""
+    import os
+    import re
+    import subprocess
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    text, _ = engine.expand_libraries(
+        f"* one mismatch sample\n.lib {library} fs_mm\n{seed_line}\nvd d 0 1.8\nvg g 0 0.9\n"
+        "xm d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3\n.control\nop\n"
+        "echo \"first = $&@m.xm.msky130_fd_pr__nfet_01v8[id]\"\nreset\nop\n"
+        "echo \"second = $&@m.xm.msky130_fd_pr__nfet_01v8[id]\"\n.endc\n.end\n")
+    (tmp_path / "deck.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures, _, _ = engine.printed_figures(result.stdout)
+    assert {"first", "second"} <= figures.keys(), result.stdout + result.stderr
+    return figures["first"], figures["second"]
+
+
+def test_a_seed_option_keeps_the_mismatch_draw_across_reset(tmp_path):
+    # The drv bench resets once per stored state. With `.option seed`, as in
+    # each testbench's CACE block, ngspice draws the same sample again; without
+    # it each reset draws anew, which is the failure R2 describes.
+    first, second = mismatch_twice(tmp_path, ".option seed=3")
+    assert first == second
+    other, _ = mismatch_twice(tmp_path, ".option seed=4")
+    assert abs(other - first) > 0.01 * first
+    unseeded = mismatch_twice(tmp_path, "")
+    assert unseeded[0] != unseeded[1]
+
+
+@pytest.mark.parametrize("name", ["snm", "wm", "leak", "drv"])
+def test_each_testbench_sets_the_seed_of_its_sample(name):
+    text = (ROOT / "blocks" / "cell6t" / "cace" / "templates" / f"tb_{name}.sch").read_text()
+    assert ".option seed=CACE\\{seed\\}" in text or ".option seed=CACE{seed}" in text

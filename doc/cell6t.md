@@ -190,3 +190,20 @@ Things we learned while building them:
   slowly than the 1 ms interval. So each state's DRV is the larger of its static and transient values.
   `ligret drv --interval` is to show the transient DRV rising toward the static one with longer
   intervals, and `signoff/pending` lists it until it exists.
+
+### The CACE datasheet and the two engines
+
+`cace/cell6t.yaml` is the cell's CACE datasheet (CACE 2.13.0, cace_format 5.2): one parameter per
+testbench, the corners, supply, temperature and seed as conditions, and the rows of the specification on
+each bench's figures. Each testbench holds a second code block, `cace`, with the model library, seed,
+temperature, supply and cell from CACE's conditions and a data file of the figures. The deck rule of
+`make decks` leaves that block out, since signoff supplies the same lines itself.
+
+- CACE always netlists the cell again from `xschem/cell6t.sch` through the cell's `xschemrc`. Without
+  `lvs_netlist` set there, xschem added its own drain and source area estimates to each device, and CACE
+  read 0.375 V read SNM at tt against signoff's 0.377 V. With `set lvs_netlist 1` in that rc, CACE's
+  netlist equals the committed one and both engines give 0.377004 V, as `signoff sim` does (the
+  `tests/test_cli.py` cases, run on this machine on 2026-12-24).
+- `.option seed` in a deck is applied again at each `reset` (ngspice 45), so a sample keeps one mismatch
+  draw through the drv deck's reset under CACE and the own engine (R2; the case is in
+  `tests/test_engines.py`).
