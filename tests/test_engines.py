@@ -128,7 +128,7 @@ def test_a_lib_line_becomes_the_includes_of_its_section(tmp_path):
 
 
 def test_the_kit_section_expands_to_the_same_includes_the_kit_names():
-    # The combined library's fs_mm section, read by hand here, against the expansion.
+    # The include lines of the combined library's fs_mm section, as this test reads them, against the expansion.
     import os
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     text, _ = engine.expand_libraries(f".lib {library} fs_mm\n")
