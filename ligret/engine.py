@@ -392,20 +392,23 @@ class CaceEngine:
         raw["paths"] = {key: value for key, value in paths.items() if key != "layout"}
         raw["paths"]["runs"] = "runs"
         conditions = raw["default_conditions"]
-        conditions["corner"] = {"enumerate": [first.section]}
+        conditions["corner"] = {"enumerate": list(dict.fromkeys(job.section for job in jobs))}
         conditions["vdd"] = {**conditions.get("vdd", {}), "typical": first.vdd}
         conditions["temperature"] = {**conditions.get("temperature", {}), "typical": first.temperature}
         conditions["seed"] = {key: value for key, value in conditions.get("seed", {}).items() if key != "typical"}
-        conditions["seed"]["enumerate"] = [job.seed for job in jobs]
+        conditions["seed"]["enumerate"] = list(dict.fromkeys(job.seed for job in jobs))
         target = root / sheet.path.relative_to(sheet.root)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(yaml.safe_dump(raw, sort_keys=False))
         return target
 
     def run_chunk(self, jobs, folder: Path, tick) -> list[Outcome]:
+        # CACE runs every corner with every seed of its datasheet. Runs without
+        # mismatch share one seed, so their corners go in one CACE run.
         groups = {}
         for job in jobs:
-            groups.setdefault((job.section, job.vdd, job.temperature), []).append(job)
+            section = None if job.sample is None else job.section
+            groups.setdefault((section, job.vdd, job.temperature), []).append(job)
         outcomes = []
         for number, group in enumerate(groups.values(), start=1):
             outcomes += self.run_group(group, folder / f"group-{number}", tick)
@@ -419,7 +422,7 @@ class CaceEngine:
         command = [sys.executable, "-m", "cace", str(sheet.relative_to(folder)), "-p", self.bench.name,
                    "-s", "schematic", "--sequential", "--no-plot", "--no-progress-bar", "-j", "1"]
         reported = set()
-        by_seed = {job.seed: job for job in jobs}
+        by_condition = {(job.section, job.seed): job for job in jobs}
         outcomes = {}
         with log.open("w") as stream:
             process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, text=True)
@@ -436,33 +439,34 @@ class CaceEngine:
                         tick()
             returncode = process.returncode
         for run in self.finished_runs(root):
-            outcome = self.read_run(run, by_seed)
+            outcome = self.read_run(run, by_condition)
             if outcome is None:
                 continue
-            if outcome.job.seed in outcomes:
-                outcome.error = "CACE ran this seed twice"
-            outcomes[outcome.job.seed] = outcome
+            key = (outcome.job.section, outcome.job.seed)
+            if key in outcomes:
+                outcome.error = "CACE ran this corner and seed twice"
+            outcomes[key] = outcome
             if run not in reported:
                 tick()
         for job in jobs:
-            if job.seed not in outcomes:
-                outcomes[job.seed] = Outcome(job, folder=folder,
-                                             error=f"CACE left no run of it (exit {returncode}, log {log})")
+            if (job.section, job.seed) not in outcomes:
+                outcomes[(job.section, job.seed)] = Outcome(
+                    job, folder=folder, error=f"CACE left no run of it (exit {returncode}, log {log})")
                 tick()
-        return [outcomes[job.seed] for job in jobs]
+        return [outcomes[(job.section, job.seed)] for job in jobs]
 
     def finished_runs(self, root: Path) -> list[Path]:
         runs = root / "runs"
         return sorted(path.parent for path in runs.glob(f"RUN_*/parameters/{self.bench.name}/run_*/ngspice_stdout.out"))
 
-    def read_run(self, run: Path, by_seed: dict) -> Outcome | None:
+    def read_run(self, run: Path, by_condition: dict) -> Outcome | None:
         try:
             conditions = yaml.safe_load((run / "conditions.yaml").read_text())
-            seed = int(conditions["seed"])
+            key = (str(conditions["corner"]), int(conditions["seed"]))
         except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as error:
-            job = next(iter(by_seed.values()))
+            job = next(iter(by_condition.values()))
             return Outcome(job, folder=run, error=f"CACE run {run} has no readable conditions ({error})")
-        job = by_seed.get(seed)
+        job = by_condition.get(key)
         if job is None:
             return None
         outcome = Outcome(job, folder=run)

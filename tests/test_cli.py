@@ -217,3 +217,21 @@ def test_drv_samples_through_each_engine_are_signoffs(drv_fs, engine):
     assert [(row["sample"], row["ngspice_seed"], row["error"]) for row in rows] == [("1", "1", ""), ("2", "2", "")]
     for row, expected in zip(rows, signoff_drv):
         assert abs(float(row["drv_v"]) - expected) < 5e-3, (engine, row["sample"], row["drv_v"], expected)
+
+
+def test_cace_runs_two_corners_in_one_run_and_keeps_them_apart(tmp_path):
+    cace_or_fail()
+    project = project_copy(tmp_path)
+    results = {engine: ligret("bench", "cell6t", "wm", "--corner", "ss", "ff", "--engine", engine, "--jobs", "1",
+                              cwd=project) for engine in ("cace", "own")}
+    margins = {}
+    for engine, result in results.items():
+        assert result.returncode == 0, result.stdout + result.stderr
+        margins[engine] = {corner: float(re.search(rf"^write_margin_v = (\S+) V at {corner},", result.stdout,
+                                                   re.MULTILINE).group(1)) for corner in ("ss", "ff")}
+    # ss and ff differ by tens of mV, so a corner swapped between runs shows.
+    assert abs(margins["own"]["ss"] - margins["own"]["ff"]) > 0.02
+    for corner in ("ss", "ff"):
+        assert abs(margins["cace"][corner] - margins["own"][corner]) < 1e-3
+    runs = list((project / "build" / "runs").glob("bench-cell6t-wm-ss+ff-cace-*/worker-1/group-1/project/runs/RUN_*"))
+    assert len(runs) == 1
