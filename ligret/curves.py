@@ -245,3 +245,99 @@ def brute_lobes(
     lobe_a = swept & under_forward & right_of_reverse & upper_left
     lobe_b = swept & ~under_forward & ~right_of_reverse & lower_right
     return Lobes(_largest_square(lobe_a) * pitch, _largest_square(lobe_b) * pitch)
+
+
+# N-CURVE
+# Currents within this of zero count as zero, so that solver noise at a stable
+# point adds no crossing. The cell's peaks are above 10 uA.
+NCURVE_ZERO_A = 1e-9
+
+
+@dataclass(frozen=True)
+class NCurve:
+    """Figures of the current injected into Q against Q, volts and amperes.
+
+    a, b and c are the zero crossings at the stable point with Q low, the
+    metastable point and the stable point with Q high. SINM is the largest
+    current injected into Q between a and b, and WTI the largest current drawn
+    from Q between b and c, both given as positive magnitudes.
+    """
+
+    a: float
+    b: float
+    c: float
+    sinm: float
+    wti: float
+
+    @property
+    def svnm(self) -> float:
+        return self.b - self.a
+
+    @property
+    def wtv(self) -> float:
+        return self.c - self.b
+
+
+def _zero_between(voltage: np.ndarray, current: np.ndarray, first: int, last: int) -> float | None:
+    # The first place from index first to index last where the sampled current reaches or changes sign.
+    for index in range(first, last):
+        low, high = current[index], current[index + 1]
+        if low == 0:
+            return float(voltage[index])
+        if low * high < 0:
+            return float(voltage[index] + (voltage[index + 1] - voltage[index]) * low / (low - high))
+    if current[last] == 0:
+        return float(voltage[last])
+    return None
+
+
+def ncurve_figures(curve: tuple[np.ndarray, np.ndarray]) -> NCurve:
+    """SVNM, SINM, WTV and WTI of an N-curve, forced Q ascending against the current injected into Q."""
+    voltage, current = (np.asarray(column, dtype=float) for column in curve)
+    if len(voltage) < MIN_POINTS:
+        raise CurveError(f"{len(voltage)} points, at least {MIN_POINTS} needed")
+    if not (np.isfinite(voltage).all() and np.isfinite(current).all()):
+        raise CurveError("the curve holds NaN or infinity")
+    if not (np.diff(voltage) > 0).all():
+        raise CurveError("the forced voltage does not ascend")
+
+    # CROSSINGS
+    # Each is (voltage, rising) between runs of opposite sign. A sweep that
+    # starts or ends within the tolerance of zero counts as a crossing there
+    # where the curve leaves zero the way an N-curve does.
+    sign = np.where(current > NCURVE_ZERO_A, 1, np.where(current < -NCURVE_ZERO_A, -1, 0))
+    runs = _runs(sign)
+    if not runs:
+        raise CurveError(f"the current stays within {NCURVE_ZERO_A:g} A of zero, so the curve has no crossing")
+    last = len(voltage) - 1
+    crossings = []
+    if runs[0][1] > 0 and runs[0][0] > 0:
+        start = _zero_between(voltage, current, 0, runs[0][1])
+        crossings.append((voltage[0] if start is None else start, True))
+    for before, after in zip(runs[:-1], runs[1:]):
+        crossings.append((_zero_between(voltage, current, before[2] - 1, after[1]), before[0] < 0))
+    if runs[-1][2] - 1 < last and runs[-1][0] < 0:
+        end = _zero_between(voltage, current, runs[-1][2] - 1, last)
+        crossings.append((voltage[last] if end is None else end, True))
+
+    if len(crossings) != 3:
+        count = f"{len(crossings)} time{'' if len(crossings) == 1 else 's'}"
+        raise CurveError(
+            f"the curve crosses zero {count}, where an N-curve crosses three times "
+            "(stable with Q low, metastable, stable with Q high)"
+        )
+    if [rising for _, rising in crossings] != [True, False, True]:
+        raise CurveError(
+            "the curve falls through zero first, so it is not the current injected into Q "
+            "(a reversed sign or a sweep of the other node)"
+        )
+
+    # PEAKS
+    # The runs between the crossings are the hump, a to b, and the trough, b to c.
+    hump = next(run for run in runs if run[0] > 0)
+    trough = next(run for run in runs if run[0] < 0 and run[1] > hump[1])
+    (a, _), (b, _), (c, _) = crossings
+    return NCurve(
+        float(a), float(b), float(c),
+        float(current[hump[1]:hump[2]].max()), float(-current[trough[1]:trough[2]].min()),
+    )

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from ligret.curves import CurveError, butterfly_lobes, read_sweep
+from ligret.curves import CurveError, butterfly_lobes, ncurve_figures, read_sweep
 
 BIASES = ("read", "hold")
 
@@ -12,6 +12,14 @@ Read the butterfly curves that the snm bench writes in RUNDIR (snm_read_fwd.dat,
 snm_read_rev.dat, snm_hold_fwd.dat, snm_hold_rev.dat) and print the read and hold
 static noise margins in volts. Lobe a is the upper-left lobe, around the state with
 Q low, and lobe b the lower-right one, around Q high. The SNM is the smaller lobe.
+RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
+
+NCURVE_HELP = """\
+Read the N-curve that the ncurve bench writes in RUNDIR (ncurve.dat, the current
+injected into Q against Q) and print SVNM and WTV in volts and SINM and WTI in
+microamperes. SINM is the largest current injected into Q between the stable point
+with Q low and the metastable point, and WTI the largest current drawn from Q
+between the metastable point and the stable point with Q high, both positive.
 RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
 
 
@@ -33,18 +41,36 @@ def snm(rundir: Path) -> list[tuple[str, float]]:
     return figures
 
 
+def ncurve(rundir: Path) -> list[tuple[str, float]]:
+    if not rundir.is_dir():
+        raise CurveError(f"{rundir}: run folder not found")
+    path = rundir / "ncurve.dat"
+    sweep = read_sweep(path)
+    try:
+        curve = ncurve_figures(sweep)
+    except CurveError as error:
+        raise CurveError(f"{path}: {error}") from None
+    return [("svnm_v", curve.svnm), ("sinm_ua", curve.sinm * 1e6), ("wtv_v", curve.wtv), ("wti_ua", curve.wti * 1e6)]
+
+
+COMMANDS = {"snm": snm, "ncurve": ncurve}
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m ligret.post")
     commands = parser.add_subparsers(dest="command", required=True)
     snm_parser = commands.add_parser("snm", help="static noise margins from butterfly curves", description=SNM_HELP)
     snm_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
+    ncurve_parser = commands.add_parser("ncurve", help="SVNM, SINM, WTV and WTI from the N-curve",
+                                        description=NCURVE_HELP)
+    ncurve_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
     arguments = parser.parse_args(argv)
 
     rundir = arguments.rundir or Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        figures = snm(rundir)
+        figures = COMMANDS[arguments.command](rundir)
     except CurveError as error:
-        print(f"snm: error: {error}", file=sys.stderr)
+        print(f"{arguments.command}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

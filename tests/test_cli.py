@@ -58,7 +58,7 @@ def test_help_names_the_command_and_its_options():
 # BAD INPUT
 @pytest.mark.parametrize("arguments, message", [
     (("bench", "nocell", "snm"), "unknown block nocell"),
-    (("bench", "cell6t", "ncurve"), "no parameter ncurve"),
+    (("bench", "cell6t", "nobench"), "no parameter nobench"),
     (("bench", "cell6t", "area"), "runs magic_area"),
     (("bench", "cell6t", "snm", "--corner", "tt", "nokit"), "unknown corner nokit"),
     (("bench", "cell6t", "drv", "--mc", "0"), "--mc 0"),

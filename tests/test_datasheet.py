@@ -73,7 +73,7 @@ def parsed(text, tmp_path):
 
 def test_the_datasheet_rows_are_the_locked_rows():
     sheet = datasheet.parse(SHEET, "cell6t")
-    assert set(sheet.benches) == {"snm", "wm", "leak", "drv", "area"}
+    assert set(sheet.benches) == {"snm", "ncurve", "wm", "leak", "drv", "area"}
     assert differences(sheet, LOCKED.read_text()) == []
 
 
@@ -126,8 +126,8 @@ def test_a_missing_testbench_fails_when_its_bench_is_asked_for(tmp_path):
 
 def test_an_unknown_bench_and_a_tool_only_cace_runs_fail():
     sheet = datasheet.parse(SHEET, "cell6t")
-    with pytest.raises(datasheet.DatasheetError, match="no parameter ncurve"):
-        sheet.bench("ncurve")
+    with pytest.raises(datasheet.DatasheetError, match="no parameter nobench"):
+        sheet.bench("nobench")
     with pytest.raises(datasheet.DatasheetError, match="runs magic_area"):
         sheet.bench("area")
 

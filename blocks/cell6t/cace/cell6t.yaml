@@ -79,6 +79,15 @@ tools:
       script: snm.py
       script_variables: [read_snm_v, hold_snm_v, read_snm_lobe_a_v, read_snm_lobe_b_v, hold_snm_lobe_a_v, hold_snm_lobe_b_v]
       spiceinit_path: cace/spiceinit
+  ncurve: &ncurve_tool
+    ngspice:
+      template: tb_ncurve.sch
+      format: ascii
+      suffix: .data
+      variables: []
+      script: ncurve.py
+      script_variables: [svnm_v, sinm_ua, wtv_v, wti_ua]
+      spiceinit_path: cace/spiceinit
   wm: &wm_tool
     ngspice:
       template: tb_wm.sch
@@ -117,6 +126,34 @@ parameters:
     rows:
       - {name: read_snm, figure: snm.read_snm_v, min: 0.120, unit: V}
       - {name: read_snm_guard, figure: snm.read_snm_v, min: 0.25, unit: V}
+
+  # The specification has no row on the N-curve, so its figures are printed
+  # and judge nothing.
+  ncurve:
+    display: N-curve
+    description: current injected into Q against Q from 0 V to the supply, word line and bit lines at the supply
+    tool: *ncurve_tool
+    spec:
+      svnm_v:
+        display: SVNM
+        unit: V
+        typical:
+          value: any
+      sinm_ua:
+        display: SINM
+        unit: uA
+        typical:
+          value: any
+      wtv_v:
+        display: WTV
+        unit: V
+        typical:
+          value: any
+      wti_ua:
+        display: WTI
+        unit: uA
+        typical:
+          value: any
 
   wm:
     display: Write margin
