@@ -68,7 +68,11 @@ layout: build/cell6t/cell6t.gds
 
 build/cell6t/cell6t.gds: $(CELL)/layout/cell6t.tcl $(CELL)/params.tcl
 	@mkdir -p build/cell6t
-	cd build/cell6t && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(CELL)/layout/cell6t.tcl </dev/null
+	cd build/cell6t && set -o pipefail && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(CELL)/layout/cell6t.tcl </dev/null | tee magic.log
+	@# Magic exits 0 when its script stops, so the last DRC line decides.
+	@grep -qx 'cell6t: 0 DRC errors' build/cell6t/magic.log || \
+	  { echo "cell6t: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
 
 # SET-UP
 # The EDA tools come with the machine image. Debian packages cannot stand in
@@ -95,9 +99,10 @@ $(VENV)/.installed: pyproject.toml
 bench: venv
 	$(VENV)/bin/ligret bench cell6t snm --corner tt
 
-# doc/performance.md, outside CI: the drv bench at 40 samples through each engine.
+# doc/performance.md, outside CI: the drv bench at 40 samples through each
+# engine, and ligret size at its defaults on 2 cores.
 performance: venv
-	$(PY) tools/performance.py
+	$(PY) tools/performance.py engines size
 
 pytest: venv
 	$(PY) -m pytest -q -rx

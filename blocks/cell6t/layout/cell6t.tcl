@@ -1,5 +1,8 @@
+# CELL6T_PARAMS names another params.tcl, such as one point of ligret size.
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. params.tcl]
+set params_file [file join $here .. params.tcl]
+if {[info exists ::env(CELL6T_PARAMS)]} { set params_file $::env(CELL6T_PARAMS) }
+source $params_file
 
 # DEVICE SIZES
 set pd0_w $pd_w
@@ -52,6 +55,9 @@ set column_min 700
 
 proc round_up {value step} { return [expr {(($value + $step - 1) / $step) * $step}] }
 
+# Middles round down to the grid, because an odd multiple of 5 nm has its middle between grid points.
+proc middle {low high} { return [expr {($low + $high) / 10 * 5}] }
+
 proc paint_nm {layer x0 y0 x1 y1} {
     foreach value [list $x0 $y0 $x1 $y1] {
         if {$value % 5} { error "$layer at ($x0 $y0 $x1 $y1) is off the 5 nm grid" }
@@ -80,6 +86,9 @@ set half [expr {$contact / 2}]
 # COLUMNS
 set pd_widest [expr {max($size(pd0_w), $size(pd1_w))}]
 set pd_narrowest [expr {min($size(pd0_w), $size(pd1_w))}]
+if {$size(pg_w) > $pd_narrowest} {
+    error "the access device ($pg_w um) is wider than a pull-down ([expr {$pd_narrowest / 1000.0}] um), which this layout does not draw"
+}
 set inner [expr {$edge_clear + max($pd_widest, $column_min)}]
 set spine [expr {$inner + $poly_diff}]
 set spine_right [expr {$spine + $size(pu_l)}]
@@ -92,7 +101,7 @@ set node_pdc_left [expr {$node_pdc_right - $contact}]
 set pdiff_left [expr {$node_pdc_left - $diff_contact}]
 set gate_pc_left [expr {$inner + $pc_diff}]
 set gate_pc_right [expr {$gate_pc_left + $contact}]
-set bit_line [expr {$inner - $size(pg_w) / 2}]
+set bit_line [middle [expr {$inner - $size(pg_w)}] $inner]
 
 set gap [expr {max($gate_pc_right + $pc_poly + $poly_space - $inner + $poly_diff + $size(pu_l), \
     2 * ($poly_diff + $size(pu_l) + $contact_gate) + $contact, \
@@ -108,7 +117,7 @@ set node_row [expr {$wl_top + $contact_gate}]
 
 # The nitride cut grows around a poly contact and needs 270 nm to the mirrored
 # neighbour's, so the word line contact stays 235 nm above the bit line edge.
-set wl_pc_bottom [expr {max(($wl_bottom + $wl_top) / 2 - $half, $npc_space / 2 + $npc_grow)}]
+set wl_pc_bottom [expr {max([middle $wl_bottom $wl_top] - $half, $npc_space / 2 + $npc_grow)}]
 set wl_pc_top [expr {$wl_pc_bottom + $contact}]
 set wl_mcon_top [expr {$wl_pc_top + $contact}]
 
@@ -129,8 +138,11 @@ if {$inner - $pd_narrowest > $edge_clear} {
     set source_row [expr {$pd_top + $contact_gate}]
 }
 
+# The low gate contact clears the word line contact in li and, under a long
+# access device, the word line poly.
+set cross_low [expr {max($wl_mcon_top + $li_space + $li_end, $wl_top + $poly_space + $pc_poly_end) + $half}]
+
 # The low gate contact sits beside the tap and keeps 235 nm to it, diagonally.
-set cross_low [expr {$wl_mcon_top + $li_space + $half + $li_end}]
 set beside [expr {$gate_pc_left - $inner}]
 set below [round_up [expr {int(ceil(sqrt($pc_pdiff * $pc_pdiff - $beside * $beside)))}] 5]
 set ndiff_top [expr {max($source_row + $contact + $diff_contact, $pd_top + $tap_gate, $source_floor, $cross_low + $half + $below)}]
@@ -152,7 +164,7 @@ set cross_room [expr {$contact + $li_end + $li_space + $half + $pc_pdiff}]
 set nwell_bottom [expr {max($ndiff_top + $nwell_ndiff, $ptap_top + $nwell_ptap, $cross_low + $cross_room - $nwell_pdiff)}]
 set pdiff_bottom [expr {$nwell_bottom + $nwell_pdiff}]
 set pdiff_top [expr {$pdiff_bottom + $size(pu_w)}]
-set pdiff_middle [expr {($pdiff_bottom + $pdiff_top) / 2}]
+set pdiff_middle [middle $pdiff_bottom $pdiff_top]
 set cross_high [expr {$pdiff_bottom - $pc_pdiff - $half}]
 set ntap_height [expr {max($size(pu_w), $contact + 2 * $tap_contact_end)}]
 set height [expr {max($pdiff_top + $edge_clear, $pdiff_top + $poly_end + $poly_space / 2, \
@@ -280,4 +292,19 @@ puts "cell6t: pitch [expr {$width / 1000.0}] um x [expr {$height / 1000.0}] um"
 
 select clear
 gds write cell6t
+
+# FULL DRC
+# The box reaches 1 um past the pitch, because the bit-line contacts and the
+# implants lie below it and Magic checks only under the box.
+drc style drc(full)
+set margin 1000
+box values [expr {-$margin / 5}] [expr {-$margin / 5}] [expr {($width + $margin) / 5}] [expr {($height + $margin) / 5}]
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "cell6t: DRC [llength $boxes] x $why"
+    incr errors [llength $boxes]
+}
+puts "cell6t: $errors DRC errors"
 quit -noprompt

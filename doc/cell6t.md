@@ -53,6 +53,14 @@ pitch is 3.34 um by 2.71 um (9.05 um2). The bit-line contacts sit on the bottom 
 mirrored row below. signoff's `cell6t.area_um2` is the bounding box, 9.8864 um2, which includes 0.25 um of
 implant below the pitch.
 
+The script takes its sizes from the file named by `CELL6T_PARAMS`, and from `params.tcl` when that is unset,
+so `ligret size` draws each grid point from a `params.tcl` of its own. It ends with Magic's full DRC over the
+cell and prints `cell6t: N DRC errors`, and `make layout` fails unless N is 0, since Magic exits 0 when its
+script stops. The script keeps a long access device's gate contact clear of the word line and rounds the
+middle of an odd multiple of 5 nm down to the grid. All 18 points of the default sweep drew with 0 Magic DRC
+errors. In scratch runs (not committed) their mirrored 3x3 arrays were clean in Magic and in the kit's
+KLayout deck, and netgen matched each against its sized netlist.
+
 Mirrored 2x2 and 3x3 arrays of the cell were clean in Magic's full rules and in the kit's KLayout deck
 (scratch scripts, not committed). The 3x3 run found an nitride-cut spacing error across the bit-line edge that
 the 2x2 could not show, and the layout was changed to clear it. The array block will carry its own check.
@@ -148,12 +156,57 @@ crossings show:
   is stated at tt and 27 C, where the cell leaks 2.40 pA, so the hot figures gate nothing. The standby rail
   must still carry them.
 
+## N-curve
+
+The `ncurve` bench forces Q through 1 mOhm from 0 V to the supply in 1 mV steps, with WL, BL and BLB at
+1.8 V and QB free, and writes the current that the source injects into Q. `python3 -m ligret.post ncurve`
+finds the three zero crossings of that curve, the stable point with Q low (A), the metastable point (B) and
+the stable point with Q high (C), and prints four figures.
+
+| figure | definition | unit |
+|---|---|---|
+| `svnm_v` | B minus A | V |
+| `sinm_ua` | largest current injected into Q between A and B | uA |
+| `wtv_v` | C minus B | V |
+| `wti_ua` | largest current drawn from Q between B and C, given as a positive magnitude | uA |
+
+The current counts positive into Q, so the curve rises through A and C and falls through B. A current
+within `NCURVE_ZERO_A` (`ligret/curves.py`) of zero counts as zero, so solver noise at a stable point adds
+no crossing, and a sweep that ends inside that band has C at its end. The arithmetic fails on a curve with
+other than three crossings or one that falls through zero first. No row of the specification is on these
+figures, so they gate nothing. `signoff run` notes the bench as not run, since no row uses it, and
+`signoff sim` runs it.
+
+The table gives the extracted cell (Magic, capacitance only) at 27 C and 1.8 V. Each corner C came from
+`signoff sim signoff/cell6t.toml ncurve --corner C -j 1 --out /tmp/ncurve_extracted/C`, on the working tree
+at commit 8432252, uncommitted.
+
+| corner | SVNM (V) | SINM (uA) | WTV (V) | WTI (uA) |
+|---|---|---|---|---|
+| tt | 0.621 | 188.4 | 0.980 | 15.25 |
+| ss | 0.628 | 175.8 | 0.987 | 13.70 |
+| ff | 0.615 | 199.9 | 0.974 | 16.87 |
+| sf | 0.605 | 179.4 | 0.983 | 11.47 |
+| fs | 0.644 | 191.2 | 0.970 | 19.22 |
+
+- In the same runs A lies between 0.185 V (ss) and 0.212 V (ff), where the low node rests with the word
+  line on, and C lies at the supply. SVNM is therefore measured from the read-disturbed level, not from 0 V.
+- At sf the schematic gives the same four figures to six digits (`signoff sim signoff/cell6t.toml ncurve
+  --corner sf --schematic`, same tree). Its curve differs from the extracted one by at most 0.55 nA, since
+  the extraction adds capacitance and junction geometry, which barely touch a DC curve.
+- On the same tree `ligret bench cell6t ncurve` gave these figures to six digits on the schematic through
+  CACE and through the own engine, at all five corners.
+- `tests/test_ncurve.py` holds the schematic cell at Q low at tt and injects a current step into Q for
+  200 ns. At 0.9 times SINM the cell keeps its state, and at 1.1 times SINM it flips.
+
 ## Benches
 
 One xschem testbench per measurement under `cace/templates/` is netlisted into `benches/` by `make decks`.
 
 - `snm` forces one storage node through 1 mOhm and sweeps it, which breaks the loop there, and writes the
   four curves. `python3 -m ligret.post snm` finds the largest square in each lobe by rotated axes.
+- `ncurve` forces Q through 1 mOhm from 0 V to the supply with QB free and writes the current injected
+  into Q. `python3 -m ligret.post ncurve` takes SVNM, SINM, WTV and WTI from it.
 - `wm` lowers BL with Q at 1 and takes the BL voltage where Q and QB cross. Transient writes 20 mV either
   side must flip and hold the cell, or the bench prints no figure.
 - `leak` sums the currents into VDD, BL and BLB for each stored state.
