@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ligret import bench
+from ligret import bench, size
 
 DESCRIPTION = """\
 LIGRET sizes a SKY130 6T cell for low-voltage standby, finds the data-retention
@@ -19,6 +19,19 @@ With --mc N each corner runs N mismatch samples, where sample i of seed S gets
 the ngspice seed (S - 1) * 100000 + i, so seed 1 gives signoff's samples.
 The report goes to runs/RUNID/ (results.csv, results.json, report.txt), whose
 first line names the engine that ran. The exit status is 1 when a run failed."""
+
+
+SIZE_DESCRIPTION = """\
+Sweep the 6T cell over a grid of cell ratio, pull-down width and pull-up ratio,
+all ratios of W/L over the access device's W/L. No device is narrower than
+0.42 um: where the pull-down width over the ratio falls below it, the access
+device stays at 0.42 um and lengthens, and so does the pull-up. A range without
+a step gives its ends and its middle. Each point is drawn by Magic from its
+params.tcl (area and DRC count) and checked for model bins; a point that does not
+draw clean, has no model bin or exceeds the area row is printed as infeasible.
+The others run the snm, wm, leak and ncurve benches at each corner. The report
+goes to runs/RUNID/ with results.csv, results.json and PNG plots, and the
+terminal ends with the points that meet every cell row."""
 
 
 class Parser(argparse.ArgumentParser):
@@ -52,6 +65,22 @@ def build_parser() -> Parser:
     run.add_argument("--temp", type=float, metavar="C", help="temperature in C (default: the datasheet's typical)")
     run.add_argument("--jobs", type=int, default=0, metavar="N",
                      help="workers, one ngspice each (default and most: the cores this process may use)")
+    sweep = commands.add_parser("size", help="sweep the cell's sizes over a grid and corners",
+                                description=SIZE_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sweep.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
+    sweep.add_argument("--ratio", default=size.DEFAULT_RATIO, metavar="LO:HI[:STEP]",
+                       help=f"cell ratio, W/L of the pull-down over W/L of the access device (default {size.DEFAULT_RATIO})")
+    sweep.add_argument("--wpd", default=size.DEFAULT_WPD, metavar="LO:HI[:STEP]",
+                       help=f"pull-down width in um (default {size.DEFAULT_WPD})")
+    sweep.add_argument("--pu", default=size.DEFAULT_PULL_UP, metavar="LO:HI[:STEP]",
+                       help=f"pull-up ratio, W/L of the pull-up over W/L of the access device (default {size.DEFAULT_PULL_UP})")
+    sweep.add_argument("--length", type=float, default=size.CELL_LENGTH_UM, metavar="UM",
+                       help=f"nfet length in um (default {size.CELL_LENGTH_UM})")
+    sweep.add_argument("--corner", nargs="+", default=[], metavar="C",
+                       help="corners to run (default: the datasheet's corners)")
+    sweep.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
+    sweep.add_argument("--jobs", type=int, default=0, metavar="N",
+                       help="workers, one ngspice or Magic each (default and most: the cores this process may use)")
     return parser
 
 
@@ -66,6 +95,10 @@ def main(argv: list[str] | None = None) -> int:
                 arguments.block, arguments.bench, tuple(arguments.corner), arguments.engine, arguments.mc,
                 arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
             return bench.run(project, request)
+        if arguments.command == "size":
+            request = size.Request(arguments.block, arguments.ratio, arguments.wpd, arguments.pu, arguments.length,
+                                   tuple(arguments.corner), arguments.engine, arguments.jobs or bench.pool.cores())
+            return size.run(project, request)
     except bench.BadInput as error:
         print(f"{prog}: error: {error}", file=sys.stderr)
         return 2

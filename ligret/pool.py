@@ -1,4 +1,5 @@
 import os
+import queue
 import sys
 import threading
 import time
@@ -53,3 +54,21 @@ def run(engine, jobs: list, folder: Path, workers: int, progress: Progress) -> l
         ]
         outcomes = [outcome for future in futures for outcome in future.result()]
     return sorted(outcomes, key=lambda outcome: outcome.job.index)
+
+
+def run_tasks(tasks: list, root: Path, workers: int) -> list:
+    """Run each TASK(folder) on at most WORKERS threads, each thread in its own folder ROOT/worker-K."""
+    count = max(1, min(workers, len(tasks)))
+    free = queue.Queue()
+    for number in range(1, count + 1):
+        free.put(number)
+
+    def run(task):
+        number = free.get()
+        try:
+            return task(root / f"worker-{number}")
+        finally:
+            free.put(number)
+
+    with ThreadPoolExecutor(max_workers=count) as executor:
+        return list(executor.map(run, tasks))

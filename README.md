@@ -7,7 +7,7 @@ Results* (Kumar, Qin, Ishwar, Rabaey and Ramchandran, ISQED 2008) with a [31,26,
 off three drawn blocks: the bitcell `cell6t`, a 16x16 array and a standby rail.
 
 Today the repository holds `cell6t` (schematic, Magic layout, benches, CACE datasheet and its sign-off) and
-the first `ligret` command, `ligret bench`. The other commands, the array and the rail are listed as not
+the first `ligret` commands, `ligret bench` and `ligret size`. The other commands, the array and the rail are listed as not
 built in `signoff/pending`.
 
 ## Set-up and use
@@ -50,7 +50,20 @@ to a new folder and renamed when complete; RUNID comes from the command, block, 
 samples and seed. A run that fails (an ngspice error, a missing figure or an unparsed line) is printed and
 counted, and the command exits 1; bad input exits 2 with one line and writes nothing.
 
-`make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine.
+`ligret size cell6t --ratio 1.5:2.0 --wpd 0.42:1.26` sweeps the cell ratio (W/L of the pull-down over W/L
+of the access device), the pull-down width in um (`--wpd`) and the pull-up ratio (`--pu`, W/L of the
+pull-up over W/L of the access device). A range `LO:HI:STEP` gives its steps and `LO:HI` its ends and
+middle. No device is narrower than 0.42 um, so a narrow access device or pull-up lengthens instead. Each
+point is drawn by Magic from its own `params.tcl` (`blocks/cell6t/layout/cell6t.tcl` reads the file named by
+`CELL6T_PARAMS`) for its area and DRC count, and ngspice checks that every device has a model bin. A point
+that fails either or exceeds the area row is printed as infeasible with its reason, and the others run the
+snm, wm, leak and ncurve benches at every corner. The report holds `results.csv` and `results.json` (one
+row per point and corner), a PNG of each point's butterflies and N-curve at its worst corner and `map.png`
+with the specification's limits. The terminal ends with the points that meet every cell row, with the
+present sizes marked.
+
+`make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine, and
+`ligret size cell6t` at its defaults on 2 cores.
 
 ## Tools
 
