@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -344,6 +345,12 @@ def run(project: Path, request: Request, out=print) -> int:
 
     pool.run_tasks([draw(result) for result in results], scratch / "points", workers)
     feasible = [result for result in results if result.feasible]
+    if not feasible and any(result.error for result in results):
+        for result in results:
+            if result.error:
+                print(f"ligret size: failed: point {result.point.index} ({result.point.label}): {result.error}",
+                      file=sys.stderr)
+        return 1
     if not feasible:
         reasons = "; ".join(f"point {result.point.index}: {result.error or ', '.join(result.reasons)}"
                             for result in results[:3])
@@ -449,8 +456,11 @@ def summarise(sheet, results, corners, engine_line: str, notes, marked, identifi
         entry["corners"] = {}
         if not result.feasible:
             rows.append(point_values(result) + [""] * (len(names) + 1) + [result.error or ""])
-            lines.append(f"point {result.point.index} ({result.point.label}): infeasible, "
-                         f"{result.error or '; '.join(result.reasons)}")
+            if result.error:
+                lines.append(f"failed: point {result.point.index} ({result.point.label}): {result.error}")
+            else:
+                lines.append(f"point {result.point.index} ({result.point.label}): infeasible, "
+                             f"{'; '.join(result.reasons)}")
             points.append(entry)
             continue
         for corner in corners:

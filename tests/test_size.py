@@ -210,3 +210,17 @@ def test_a_device_without_a_model_bin_makes_the_point_infeasible(tmp_path):
     narrow = {**present, "pg_w": 0.21}
     reason = size.model_bins(size.Point(2, 2.0, 0.84, 1.0, 0.30, narrow), tmp_path / "narrow")
     assert reason == "no model bin for pg W=0.21 L=0.3 um"
+
+
+def test_a_layout_script_that_stops_fails_the_sweep_and_names_the_point(tmp_path):
+    import shutil
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    script = project / "blocks" / "cell6t" / "layout" / "cell6t.tcl"
+    script.write_text('error "a planted stop of this test"\n' + script.read_text())
+    result = ligret("size", "cell6t", "--ratio", "2.0:2.0", "--wpd", "0.84:0.84", "--pu", "1.0:1.0",
+                    "--corner", "tt", "--engine", "own", cwd=project)
+    assert result.returncode == 1
+    assert "ligret size: failed: point 1 (ratio 2, wpd 0.84 um, pull-up 1): LayoutError" in result.stderr
+    assert not (project / "runs").exists()
