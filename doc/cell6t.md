@@ -199,6 +199,35 @@ at commit 8432252, uncommitted.
 - `tests/test_ncurve.py` holds the schematic cell at Q low at tt and injects a current step into Q for
   200 ns. At 0.9 times SINM the cell keeps its state, and at 1.1 times SINM it flips.
 
+## The sizing sweep
+
+`ligret size cell6t` at its defaults (18 points, all five corners, schematic, CACE 2.13.0) ran from
+`make performance` on 2026-12-24 on the working tree that became commit cc92b0c, in
+`runs/size-cell6t-r1.5-2.5x3-w0.42-1.26x3-p0.5-1x2-l0.3-tt+ss+ff+sf+fs-cace/`. Twelve points exceed the
+12 um2 area row, because a narrow pull-down lengthens the access device and a pull-up ratio of 0.5 lengthens
+the pull-up, and both stretch the pitch. Six points meet every cell row at every corner, and the present
+sizes (point 10) are the smallest of them. The table sets point 10 against its neighbours on each axis, with
+each figure at its worst corner (read and hold SNM at sf, write margin at fs, SINM at ss, leakage at tt).
+
+| point | ratio | wpd (um) | pull-up | access W/L (um) | pull-up W/L (um) | read SNM (V) | hold SNM (V) | write margin (V) | SINM (uA) | leakage tt (pA) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 10, present | 2.0 | 0.84 | 1.0 | 0.42/0.30 | 0.42/0.30 | 0.325 | 0.640 | 0.634 | 175.8 | 2.44 | 9.89 |
+| 4 | 1.5 | 0.84 | 1.0 | 0.56/0.30 | 0.56/0.30 | 0.288 | 0.644 | 0.680 | 169.2 | 1.21 | 10.35 |
+| 16 | 2.5 | 0.84 | 1.0 | 0.42/0.375 | 0.42/0.375 | 0.353 | 0.630 | 0.623 | 178.0 | 1.56 | 10.57 |
+| 9 | 2.0 | 0.84 | 0.5 | 0.42/0.30 | 0.42/0.60 | 0.304 | 0.611 | 0.729 | 169.9 | 0.94 | 11.66 |
+| 8 | 2.0 | 0.42 | 1.0 | 0.42/0.60 | 0.42/0.60 | infeasible | | | | | 12.00 |
+| 12 | 2.0 | 1.26 | 1.0 | 0.63/0.30 | 0.63/0.30 | infeasible | | | | | 13.21 |
+
+- We keep point 10. It has the smallest area and the second-largest read SNM, and its write margin at fs
+  stays 0.28 V above the 0.35 V row.
+- Point 16 buys 28 mV of read SNM for 0.69 um2. Point 9 writes more easily and leaks less, but it loses
+  21 mV of read SNM and costs 1.78 um2.
+- The present cell leaks most of the six (2.44 pA at tt against 0.94 to 1.56 pA), although its devices are
+  not the widest. Each of the other five has a pull-up other than 0.42 um by 0.30 um, longer or wider
+  (point 4's is 0.56 um wide and still leaks less), which points at the kit's pfet model at that size. We did
+  not measure the devices apart. At 2.44 pA the cell is 40 times under the 100 pA row.
+- The DRV rows need Monte Carlo and are not part of the sweep. `ligret drv` is to run them.
+
 ## Benches
 
 One xschem testbench per measurement under `cace/templates/` is netlisted into `benches/` by `make decks`.
