@@ -215,7 +215,16 @@ def summarise(sheet, bench, chosen, outcomes, request: Request, identifier: str)
 
 
 def write_report(runs: Path, identifier: str, lines, report, bench, outcomes, engine_line: str) -> Path:
-    """Write into a new folder and rename it when complete, so that a failed write loses nothing."""
+    rows = [["run", "corner", "section", "vdd", "temperature", "sample", "ngspice_seed", "error", *bench.figures]]
+    for outcome in outcomes:
+        job = outcome.job
+        rows.append([job.index, job.corner, job.section, f"{job.vdd:g}", f"{job.temperature:g}", job.sample or "",
+                     job.seed, outcome.error or "", *[number(outcome.figures.get(name)) for name in bench.figures]])
+    return publish(runs, identifier, engine_line, rows, report, lines)
+
+
+def publish(runs: Path, identifier: str, engine_line: str, rows, report, lines, pictures: Path | None = None) -> Path:
+    """Write runs/IDENTIFIER into a new folder and rename it when complete, so that a failed write loses nothing."""
     runs.mkdir(exist_ok=True)
     partial = runs / f".{identifier}.partial-{os.getpid()}"
     if partial.exists():
@@ -223,16 +232,11 @@ def write_report(runs: Path, identifier: str, lines, report, bench, outcomes, en
     partial.mkdir()
     with (partial / "results.csv").open("w", newline="") as stream:
         stream.write(engine_line + "\n")
-        writer = csv.writer(stream)
-        writer.writerow(["run", "corner", "section", "vdd", "temperature", "sample", "ngspice_seed", "error",
-                         *bench.figures])
-        for outcome in outcomes:
-            job = outcome.job
-            writer.writerow([job.index, job.corner, job.section, f"{job.vdd:g}", f"{job.temperature:g}",
-                             job.sample or "", job.seed, outcome.error or "",
-                             *[_number(outcome.figures.get(name)) for name in bench.figures]])
+        csv.writer(stream).writerows(rows)
     (partial / "results.json").write_text(json.dumps(report, indent=1) + "\n")
     (partial / "report.txt").write_text("\n".join(lines) + "\n")
+    for picture in sorted(pictures.glob("*.png")) if pictures else []:
+        shutil.copy(picture, partial / picture.name)
     final = runs / identifier
     old = runs / f".{identifier}.old-{os.getpid()}"
     if final.exists():
@@ -243,5 +247,5 @@ def write_report(runs: Path, identifier: str, lines, report, bench, outcomes, en
     return final
 
 
-def _number(value) -> str:
+def number(value) -> str:
     return "" if value is None else f"{value:.10g}"

@@ -1,5 +1,3 @@
-import csv
-import json
 import math
 import os
 import re
@@ -371,7 +369,7 @@ def run(project: Path, request: Request, out=print) -> int:
     if problems:
         report["plot_problems"] = problems
         lines[-1:-1] = [f"failed: plot {problem}" for problem in problems]
-    write_report(project / "runs", identifier, lines, report, rows, scratch / "plots")
+    benches.publish(project / "runs", identifier, lines[0], rows, report, lines, scratch / "plots")
     for line in lines:
         out(line)
     return 1 if report["failed"] or problems else 0
@@ -465,7 +463,7 @@ def summarise(sheet, results, corners, engine_line: str, notes, marked, identifi
             continue
         for corner in corners:
             figures, errors = figures_at(result, corner)
-            rows.append(point_values(result) + [corner] + [_number(figures.get(name)) for name in names] +
+            rows.append(point_values(result) + [corner] + [benches.number(figures.get(name)) for name in names] +
                         ["; ".join(errors)])
             entry["corners"][corner] = {
                 "figures": {name: {"value": figures[name], "unit": benches.unit_of(name)}
@@ -510,33 +508,6 @@ def table(sheet, meeting, corners, marked) -> list[str]:
                      f"{value('read_snm'):>7} V {value('write_margin'):>5} V {value('leakage', digits=2):>5} pA "
                      f"{value('area', digits=2):>4} um2")
     return lines
-
-
-def write_report(runs: Path, identifier: str, lines, report, rows, pictures: Path) -> Path:
-    runs.mkdir(exist_ok=True)
-    partial = runs / f".{identifier}.partial-{os.getpid()}"
-    if partial.exists():
-        shutil.rmtree(partial)
-    partial.mkdir()
-    with (partial / "results.csv").open("w", newline="") as stream:
-        stream.write(lines[0] + "\n")
-        csv.writer(stream).writerows(rows)
-    (partial / "results.json").write_text(json.dumps(report, indent=1) + "\n")
-    (partial / "report.txt").write_text("\n".join(lines) + "\n")
-    for picture in sorted(pictures.glob("*.png")):
-        shutil.copy(picture, partial / picture.name)
-    final = runs / identifier
-    old = runs / f".{identifier}.old-{os.getpid()}"
-    if final.exists():
-        final.rename(old)
-    partial.rename(final)
-    if old.exists():
-        shutil.rmtree(old)
-    return final
-
-
-def _number(value) -> str:
-    return "" if value is None else f"{value:.10g}"
 
 
 # PLOTS
