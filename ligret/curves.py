@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,8 @@ ZERO_V = 1e-9
 NOISE_LOBE_V = 1e-3
 GRID_POINTS = 4001
 BRUTE_PITCH_V = 1e-3
+# The hold bench's sweeps end within this of 0 V and of the supply in their names.
+SWEEP_END_V = 1e-6
 
 
 class CurveError(ValueError):
@@ -127,11 +130,10 @@ def _significant_runs(side: np.ndarray, sign: np.ndarray) -> list[tuple[int, int
     return kept
 
 
-def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.ndarray, np.ndarray]) -> Lobes:
-    """Largest square in each lobe by the rotated-axes method.
-
-    forward is (forced Q, QB response), reverse is (forced QB, Q response).
-    """
+def _rotated_gap(
+    forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.ndarray, np.ndarray]
+) -> tuple[np.ndarray, np.ndarray]:
+    """Offsets QB - Q of a common grid and the side of the square on each, signed."""
     q_forward, qb_forward = (np.asarray(column, dtype=float) for column in forward)
     qb_reverse, q_reverse = (np.asarray(column, dtype=float) for column in reverse)
 
@@ -157,6 +159,24 @@ def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.nd
     grid = np.union1d(np.concatenate([offset_forward, offset_reverse]), np.linspace(low, high, GRID_POINTS))
     grid = grid[(grid >= low) & (grid <= high)]
     side = (np.interp(grid, offset_forward, sum_forward) - np.interp(grid, offset_reverse, sum_reverse)) / 2
+    return grid, side
+
+
+def _lobe_side(side: np.ndarray, run: tuple[int, int, int], name: str) -> float:
+    polarity, start, stop = run
+    gap = side[start:stop] * polarity
+    peak = start + int(np.argmax(gap))
+    if peak in (0, len(side) - 1):
+        raise CurveError(f"lobe {name} is open at the end of the sweep, so its square is cut off")
+    return float(gap.max())
+
+
+def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.ndarray, np.ndarray]) -> Lobes:
+    """Largest square in each lobe by the rotated-axes method.
+
+    forward is (forced Q, QB response), reverse is (forced QB, Q response).
+    """
+    grid, side = _rotated_gap(forward, reverse)
 
     # LOBES
     sign = np.where(side > ZERO_V, 1, np.where(side < -ZERO_V, -1, 0))
@@ -173,15 +193,69 @@ def butterfly_lobes(forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.nd
     # OUTER LOBES
     # A weak cell at read bias can hold a third stable point between the two
     # states, which adds two small inner lobes. The states' lobes are the outer ones.
-    outer = (runs[-1], runs[0])
-    sides = []
-    for name, (polarity, start, stop) in zip(("a", "b"), outer):
-        gap = side[start:stop] * polarity
-        peak = start + int(np.argmax(gap))
-        if peak in (0, len(grid) - 1):
-            raise CurveError(f"lobe {name} is open at the end of the sweep, so its square is cut off")
-        sides.append(float(gap.max()))
-    return Lobes(*sides)
+    return Lobes(_lobe_side(side, runs[-1], "a"), _lobe_side(side, runs[0], "b"))
+
+
+def hold_lobes(
+    forward: tuple[np.ndarray, np.ndarray], reverse: tuple[np.ndarray, np.ndarray], supply: float
+) -> Lobes:
+    """Largest square in each lobe of a hold butterfly at SUPPLY volts, or both 0 V where a state is lost.
+
+    A state is lost where its stable point is missing or splits the storage
+    nodes by no more than half the supply, as in the DRV's definition.
+    """
+    grid, side = _rotated_gap(forward, reverse)
+    sign = np.where(side > ZERO_V, 1, np.where(side < -ZERO_V, -1, 0))
+    runs = _significant_runs(side, sign)
+
+    # STATES
+    # Near the DRV the curves also part beyond each stable point, towards the
+    # corners of the sweep, by more than NOISE_LOBE_V. So lobe b is the first
+    # run below zero and lobe a the last run above it. Their outer ends are the
+    # stable points, at QB - Q of the offset there.
+    below = [index for index, run in enumerate(runs) if run[0] < 0]
+    above = [index for index, run in enumerate(runs) if run[0] > 0]
+    if not below or not above or below[0] > above[-1]:
+        return Lobes(0.0, 0.0)
+    lobe_a, lobe_b = runs[above[-1]], runs[below[0]]
+    split_q0, split_q1 = grid[lobe_a[2] - 1], -grid[lobe_b[1]]
+    if min(split_q0, split_q1) <= supply / 2:
+        return Lobes(0.0, 0.0)
+    return Lobes(_lobe_side(side, lobe_a, "a"), _lobe_side(side, lobe_b, "b"))
+
+
+HOLD_FILE = re.compile(r"hold_(\d+)mv_(fwd|rev)\.dat")
+
+
+def read_hold(rundir: Path | str) -> dict[int, Lobes]:
+    """Hold lobes of one sample by supply in mV, from the curves the hold bench writes in RUNDIR."""
+    rundir = Path(rundir)
+    if not rundir.is_dir():
+        raise CurveError(f"{rundir}: run folder not found")
+    files = {}
+    for path in sorted(rundir.glob("hold_*")):
+        match = HOLD_FILE.fullmatch(path.name)
+        if match is None:
+            raise CurveError(f"{path}: not a hold curve name (hold_MILLIVOLTSmv_fwd.dat or _rev.dat)")
+        files.setdefault(int(match.group(1)), {})[match.group(2)] = path
+    if not files:
+        raise CurveError(f"{rundir}: no hold curves (hold_*mv_fwd.dat)")
+    lobes = {}
+    for millivolts, pair in sorted(files.items()):
+        for direction in ("fwd", "rev"):
+            if direction not in pair:
+                raise CurveError(f"{rundir / f'hold_{millivolts}mv_{direction}.dat'}: file not found")
+        forward, reverse = read_sweep(pair["fwd"]), read_sweep(pair["rev"])
+        # A file of another supply would pass every other check.
+        for direction, (forced, _) in (("fwd", forward), ("rev", reverse)):
+            if abs(forced[0]) > SWEEP_END_V or abs(forced[-1] - millivolts / 1000) > SWEEP_END_V:
+                raise CurveError(f"{pair[direction]}: the sweep runs from {forced[0]:g} V to {forced[-1]:g} V, "
+                                 f"not from 0 V to the {millivolts} mV of its name")
+        try:
+            lobes[millivolts] = hold_lobes(forward, reverse, millivolts / 1000)
+        except CurveError as error:
+            raise CurveError(f"{rundir / f'hold_{millivolts}mv_*.dat'}: {error}") from None
+    return lobes
 
 
 def _largest_square(mask: np.ndarray) -> int:

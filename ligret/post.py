@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from ligret.curves import CurveError, butterfly_lobes, ncurve_figures, read_sweep
+from ligret.curves import CurveError, butterfly_lobes, ncurve_figures, read_hold, read_sweep
 
 BIASES = ("read", "hold")
 
@@ -21,6 +21,14 @@ microamperes. SINM is the largest current injected into Q between the stable poi
 with Q low and the metastable point, and WTI the largest current drawn from Q
 between the metastable point and the stable point with Q high, both positive.
 RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
+
+HOLD_HELP = """\
+Read the hold butterflies that the hold bench writes in RUNDIR, one pair a supply
+(hold_MILLIVOLTSmv_fwd.dat and hold_MILLIVOLTSmv_rev.dat), and print the number of
+supplies, the lowest supply in volts from which both lobes exist at every higher
+supply, and the hold SNM in volts at the highest supply. A cell that has lost a
+state, whose stable point is missing or splits the nodes by half the supply or
+less, has both lobes 0 V. RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
 
 
 def snm(rundir: Path) -> list[tuple[str, float]]:
@@ -53,7 +61,21 @@ def ncurve(rundir: Path) -> list[tuple[str, float]]:
     return [("svnm_v", curve.svnm), ("sinm_ua", curve.sinm * 1e6), ("wtv_v", curve.wtv), ("wti_ua", curve.wti * 1e6)]
 
 
-COMMANDS = {"snm": snm, "ncurve": ncurve}
+def hold(rundir: Path) -> list[tuple[str, float]]:
+    lobes = read_hold(rundir)
+    supplies = sorted(lobes)
+    both = None
+    for millivolts in reversed(supplies):
+        if min(lobes[millivolts].a, lobes[millivolts].b) <= 0:
+            break
+        both = millivolts
+    if both is None:
+        raise CurveError(f"{rundir}: the cell does not hold both states at {supplies[-1]} mV, the highest supply")
+    return [("hold_points", len(supplies)), ("hold_both_lobes_v", both / 1000),
+            ("hold_snm_top_v", lobes[supplies[-1]].snm)]
+
+
+COMMANDS = {"snm": snm, "ncurve": ncurve, "hold": hold}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -64,6 +86,9 @@ def main(argv: list[str] | None = None) -> int:
     ncurve_parser = commands.add_parser("ncurve", help="SVNM, SINM, WTV and WTI from the N-curve",
                                         description=NCURVE_HELP)
     ncurve_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
+    hold_parser = commands.add_parser("hold", help="hold lobes against supply from the hold butterflies",
+                                      description=HOLD_HELP)
+    hold_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
     arguments = parser.parse_args(argv)
 
     rundir = arguments.rundir or Path(os.environ.get("SIGNOFF_DIR") or ".")

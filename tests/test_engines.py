@@ -203,7 +203,7 @@ def test_a_seed_option_keeps_the_mismatch_draw_across_reset(tmp_path):
     assert unseeded[0] != unseeded[1]
 
 
-@pytest.mark.parametrize("name", ["snm", "ncurve", "wm", "leak", "drv"])
+@pytest.mark.parametrize("name", ["snm", "ncurve", "hold", "wm", "leak", "drv"])
 def test_each_testbench_sets_the_seed_of_its_sample(name):
     text = (ROOT / "blocks" / "cell6t" / "cace" / "templates" / f"tb_{name}.sch").read_text()
     assert ".option seed=CACE\\{seed\\}" in text or ".option seed=CACE{seed}" in text

@@ -68,6 +68,11 @@ default_conditions:
     display: Seed
     description: ngspice seed of the mismatch sample
     typical: 1
+  standby:
+    display: Standby interval
+    description: time at the standby supply in the drv bench
+    unit: s
+    typical: 0.001
 
 tools:
   snm: &snm_tool
@@ -87,6 +92,15 @@ tools:
       variables: []
       script: ncurve.py
       script_variables: [svnm_v, sinm_ua, wtv_v, wti_ua]
+      spiceinit_path: cace/spiceinit
+  hold: &hold_tool
+    ngspice:
+      template: tb_hold.sch
+      format: ascii
+      suffix: .data
+      variables: []
+      script: hold.py
+      script_variables: [hold_points, hold_both_lobes_v, hold_snm_top_v]
       spiceinit_path: cace/spiceinit
   wm: &wm_tool
     ngspice:
@@ -152,6 +166,28 @@ parameters:
       wti_ua:
         display: WTI
         unit: uA
+        typical:
+          value: any
+
+  # The floor's p(v) comes from the lobes of every supply in the run folders
+  # (ligret.curves.read_hold). These figures check the runs and judge nothing.
+  hold:
+    display: Hold SNM against supply
+    description: hold butterflies from 50 mV to 800 mV in 10 mV steps, word line at 0 V, bit lines at the supply
+    tool: *hold_tool
+    spec:
+      hold_points:
+        display: Supplies
+        typical:
+          value: any
+      hold_both_lobes_v:
+        display: Lowest supply with both lobes
+        unit: V
+        typical:
+          value: any
+      hold_snm_top_v:
+        display: Hold SNM at 800 mV
+        unit: V
         typical:
           value: any
 

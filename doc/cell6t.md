@@ -199,6 +199,54 @@ at commit 8432252, uncommitted.
 - `tests/test_ncurve.py` holds the schematic cell at Q low at tt and injects a current step into Q for
   200 ns. At 0.9 times SINM the cell keeps its state, and at 1.1 times SINM it flips.
 
+## Hold SNM against supply
+
+The `hold` bench writes the hold butterfly of one sample at every supply from 50 mV to 800 mV in 10 mV
+steps, in one ngspice run. The word line is at 0 V, both bit lines are at the supply, and the loop is broken
+at both storage nodes as in `snm`. The supply and the bit lines change by `alter` without a reset, so all
+76 pairs of curves come from one mismatch draw. The sweep step is the supply over 200.
+`ligret.curves.read_hold` gives the two lobes of each supply. Lobe a is the hold SNM of state q0 and lobe b
+that of state q1. `python3 -m ligret.post hold` prints three figures that check a run.
+
+| figure | definition | unit |
+|---|---|---|
+| `hold_points` | supplies read | |
+| `hold_both_lobes_v` | lowest supply from which both lobes exist at every higher supply | V |
+| `hold_snm_top_v` | hold SNM at the highest supply, 800 mV | V |
+
+No row uses them, so `signoff run` notes the bench as not run.
+
+- A state is lost where its stable point is missing or splits the storage nodes by no more than half the
+  supply, the DRV's rule. A lobe under 1 mV (`NOISE_LOBE_V`) counts as missing. A sample that has lost
+  either state gets 0 V for both lobes, since a cell with one state has no noise margin to measure.
+- Near the DRV the curves also part by more than 1 mV beyond each stable point, toward the corners of the
+  sweep (2.2 mV at fs, sample 1, 100 mV, where lobe b is 1.1 mV). So lobe b is the first run below zero and
+  lobe a the last run above it, not the outer runs as at read bias.
+- p(v) of a state is the larger of two numbers. One is the one-sided 95% upper confidence bound on
+  P(hold SNM < 0) of a Gaussian fitted over the samples, the exact normal tolerance bound through the
+  noncentral t (`ligret/stats.py`). The other is the counted fraction of samples at 0 V. The count keeps a
+  lost state a failure however it bends the fit, so a supply where one of 40 samples has lost a state has
+  p(v) of at least 1/40. Such a sample counts in both states, which can double p(v) only where it is far
+  above the target.
+- The bistability of a sample need not be monotonic in the supply. At sf, sample 2 of seed 1, the curves
+  have two lobes from 200 to 220 mV, one at 230 and 240 mV, and two again from 250 mV. From 200 to 220 mV
+  the q1 stable point splits the nodes by only 27 mV (an operating point from a nodeset), so the split rule
+  counts q1 as lost there and `hold_both_lobes_v` is 0.25 V.
+
+The runs below are on the schematic at 27 C, on the working tree at commit 558dcd7, uncommitted.
+
+- `ligret bench cell6t hold --corner sf --mc 2` gave the same figures through CACE 2.13.0 and the own
+  engine (`hold_both_lobes_v` 0.23 and 0.25 V, `hold_snm_top_v` 0.2715 and 0.2609 V). `read_hold` gave the
+  same lobes to the last digit at all 76 supplies of both samples.
+- One sample took 5.5 to 8.1 s wall on one core over 7 runs of the own engine's deck. A sweep step of the
+  supply over 100 took 2.9 to 4.5 s and moved no lobe below 450 mV by more than 0.7 mV in four samples at
+  sf, fs and tt. Over 50 it took 1.4 to 1.8 s and moved them by up to 2.4 mV. At 5.5 s a sample, the 400
+  samples of the floor's ten corners take about 18 min on 2 cores.
+- With 40 samples of seed 1 at sf and at fs (`ligret bench cell6t hold --corner C --mc 40 --engine own`),
+  p(v) met the target from 400 mV at sf (5.1e-9, against 3.2e-8 at 390 mV) and from 260 mV at fs. At sf
+  lobe a kept a sample sigma of 12.5 mV from 340 to 420 mV while its mean rose by about 0.5 mV per mV, so
+  the floor there lies 90 mV above the highest `hold_both_lobes_v` of the 40 samples, 0.31 V.
+
 ## The sizing sweep
 
 `ligret size cell6t` at its defaults (18 points, all five corners, schematic, CACE 2.13.0) ran from
@@ -236,13 +284,17 @@ One xschem testbench per measurement under `cace/templates/` is netlisted into `
   four curves. `python3 -m ligret.post snm` finds the largest square in each lobe by rotated axes.
 - `ncurve` forces Q through 1 mOhm from 0 V to the supply with QB free and writes the current injected
   into Q. `python3 -m ligret.post ncurve` takes SVNM, SINM, WTV and WTI from it.
+- `hold` writes the hold butterfly at every supply from 50 mV to 800 mV in 10 mV steps, one sample's
+  mismatch throughout. `python3 -m ligret.post hold` checks the run, and `ligret.stats` turns the lobes of
+  all samples into p(v) and the floor.
 - `wm` lowers BL with Q at 1 and takes the BL voltage where Q and QB cross. Transient writes 20 mV either
   side must flip and hold the cell, or the bench prints no figure.
 - `leak` sums the currents into VDD, BL and BLB for each stored state.
 - `drv` searches each state's static DRV by DC bisection, confirms it with transients at the static value
   and 20 mV either side, and bisects by transient where those disagree. It prints both values of each
   state (`drv_static_*`, `drv_tran_*`), each state's DRV as the larger of the two (`drv_q0_v`,
-  `drv_q1_v`) and their maximum (`drv_v`).
+  `drv_q1_v`) and their maximum (`drv_v`). The standby interval is the deck's parameter `standby` in
+  seconds. The committed deck holds 1 ms, and the deck's CACE block sets it from the condition `standby`.
 
 Things we learned while building them:
 
@@ -265,6 +317,17 @@ Things we learned while building them:
   1 us, 250 ns and 100 ns, against a static DRV of 0.194 V. The pytest case
   `test_drv_does_not_move_with_the_time_step` fails on the transient value and is a listed miss. On the
   state's DRV, the larger of static and transient, the same case passes (0.194 V at 1 us and 100 ns).
+- ngspice's control language puts a vector into a command with six significant digits, and `meas` reads
+  a time vector with seven. A 100 ms standby needs nine, so the drv deck counts the read from time =
+  `standby` and sets the supply's corners after a long standby from a vector. Where six digits hold those
+  corners, as at 1 ms, it keeps them as text, because a change of one bit in a corner can flip a
+  transient at its boundary. With the parameter in place, `signoff run signoff/cell6t.toml -j 3` on the
+  working tree at commit 558dcd7, uncommitted, gave all 600 DRV samples of the run before it to the last
+  digit.
+- The transient at the boundary also moves with the order of the netlist's elements. Over 12 orders of
+  the same 21 extracted capacitors, fs sample 1 gave a DRV of 0.1533, 0.1623 or 0.1668 V (static DRV
+  0.1354 V in all). `make extract` therefore sorts the capacitors of its netlist,
+  `build/cell6t/cell6t.ext.spice`, whose devices and capacitors equal those of signoff's extraction.
 - The favoured state of a sample reads back right at any supply when the cell falls to its one solution and
   returns to it on the way up. Such a state prints the search bottom, 0.05 V, in 4 to 6 of 40 samples per
   corner. The sample's DRV is the larger of the two states and is not affected.
