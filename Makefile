@@ -13,7 +13,7 @@ PY := $(VENV)/bin/python
 
 CELL := blocks/cell6t
 
-.PHONY: all test setup tools venv views netlists layout decks signoff-cell6t pytest pending xschem-home bench performance
+.PHONY: all test setup tools venv views netlists layout decks extract signoff-cell6t pytest pending xschem-home bench performance mc-long
 
 all: setup views layout bench signoff-cell6t pending
 
@@ -74,6 +74,20 @@ build/cell6t/cell6t.gds: $(CELL)/layout/cell6t.tcl $(CELL)/params.tcl
 	@grep -qx 'cell6t: 0 DRC errors' build/cell6t/magic.log || \
 	  { echo "cell6t: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
 
+# The project's own extraction of the drawn cell (Magic, capacitance only), which
+# `ligret drv --netlist extracted` reads. Magic exits 0 when its script stops, so
+# the subcircuit line decides.
+extract: build/cell6t/cell6t.ext.spice
+
+build/cell6t/cell6t.ext.spice: build/cell6t/cell6t.gds $(CELL)/layout/extract.tcl
+	@mkdir -p build/cell6t/extract
+	rm -f build/cell6t/extract/cell6t.spice
+	cd build/cell6t/extract && CELL6T_GDS=$(CURDIR)/build/cell6t/cell6t.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(CELL)/layout/extract.tcl </dev/null >magic.log 2>&1
+	@grep -qx '.subckt cell6t BL BLB WL VDD VSS' build/cell6t/extract/cell6t.spice || \
+	  { echo "cell6t: Magic wrote no subcircuit cell6t BL BLB WL VDD VSS (see build/cell6t/extract/magic.log)" >&2; exit 1; }
+	cp build/cell6t/extract/cell6t.spice $@
+
 # SET-UP
 # The EDA tools come with the machine image. Debian packages cannot stand in
 # for them (ngspice 45, Magic 8.3, the signoff command), so a missing one fails here.
@@ -100,9 +114,15 @@ bench: venv
 	$(VENV)/bin/ligret bench cell6t snm --corner tt
 
 # doc/performance.md, outside CI: the drv bench at 40 samples through each
-# engine, and ligret size at its defaults on 2 cores.
+# engine, ligret size at its defaults on 2 cores, and ligret drv at 40 samples
+# and 5 corners through each engine.
 performance: venv
-	$(PY) tools/performance.py engines size
+	$(PY) tools/performance.py engines size drv
+
+# Outside CI: 500 samples at sf and fs on the schematic, with the counted tails
+# beside the Gaussian ones. The own engine runs it, four times faster than CACE.
+mc-long: venv
+	$(VENV)/bin/ligret drv cell6t --corners sf,fs --temps none --mc 500 --seed 1 --tails --engine own
 
 pytest: venv
 	$(PY) -m pytest -q -rx

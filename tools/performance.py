@@ -3,8 +3,9 @@
 Run from the project root with the venv's python (make performance). Each
 section is one measurement and is written again only when it is named:
 `engines` runs the drv bench at 40 samples through each engine, one after the
-other with the same workers, and `size` runs `ligret size cell6t` at its
-defaults on 2 cores through the default engine.
+other with the same workers, `size` runs `ligret size cell6t` at its defaults
+on 2 cores through the default engine, and `drv` runs `ligret drv` at 40
+samples and 5 corners through each engine.
 """
 import argparse
 import datetime
@@ -21,6 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIGRET = Path(sys.executable).parent / "ligret"
 DRV_COMMAND = ["bench", "cell6t", "drv", "--mc", "40", "--corner", "fs"]
 SIZE_COMMAND = ["size", "cell6t"]
+DRV_SWEEP = ["drv", "cell6t", "--corners", "tt,ss,ff,sf,fs", "--temps", "none", "--mc", "40", "--seed", "1"]
+DRV_SAMPLES = 200
 SIZE_CORES = 2
 HEADER = """# Performance
 
@@ -103,6 +106,30 @@ It printed: {summary}
 """
 
 
+def drv_section(jobs: int) -> str:
+    results = {engine: timed([*DRV_SWEEP, "--engine", engine, "--jobs", str(jobs)]) for engine in ("own", "cace")}
+    own, cace = results["own"], results["cace"]
+    floors = {engine: next((line for line in result["lines"] if line.startswith("floor: ")), "no floor line")
+              for engine, result in results.items()}
+    same = "gave the same floor" if floors["own"] == floors["cace"] else "did not give the same floor"
+    return f"""## DRV command
+
+`ligret {' '.join(DRV_SWEEP)}` ran through each engine, one after the other in one run, on {machine()},
+with `--jobs {jobs}` for both. Each of the {DRV_SAMPLES} samples runs the drv bench and the hold bench.
+
+| engine | wall time | CPU time | CPU per sample |
+|---|---|---|---|
+| {own['engine']} | {own['wall']:.0f} s | {own['cpu']:.0f} s | {own['cpu'] / DRV_SAMPLES:.2f} s |
+| {cace['engine']} | {cace['wall']:.0f} s | {cace['cpu']:.0f} s | {cace['cpu'] / DRV_SAMPLES:.2f} s |
+| ratio, CACE over own | {cace['wall'] / own['wall']:.2f} | {cace['cpu'] / own['cpu']:.2f} | |
+
+The two runs {same}:
+
+- own: {floors['own']}
+- CACE: {floors['cace']}
+"""
+
+
 def sections(text: str) -> dict:
     found = {}
     for match in re.finditer(r"^## (.+?)\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL):
@@ -112,7 +139,7 @@ def sections(text: str) -> dict:
 
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("measure", nargs="+", choices=("engines", "size"), help="the sections to measure again")
+    parser.add_argument("measure", nargs="+", choices=("engines", "size", "drv"), help="the sections to measure again")
     parser.add_argument("--jobs", type=int, default=2, help="workers of each engine (default 2, as on CI)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "performance.md")
     arguments = parser.parse_args()
@@ -121,7 +148,9 @@ def main() -> None:
         kept["Engines"] = engines_section(arguments.jobs)
     if "size" in arguments.measure:
         kept["Sizing sweep"] = size_section()
-    order = [name for name in ("Engines", "Sizing sweep") if name in kept]
+    if "drv" in arguments.measure:
+        kept["DRV command"] = drv_section(arguments.jobs)
+    order = [name for name in ("Engines", "Sizing sweep", "DRV command") if name in kept]
     text = HEADER + "".join("\n" + kept[name].strip("\n") + "\n" for name in order)
     arguments.out.write_text(text)
     print(text)

@@ -40,7 +40,7 @@ C {gnd.sym} 760 -360 0 0 {name=l3 lab=0}
 C {vsource.sym} -360 -440 0 0 {name=vsup value="dc \{vdd\} pwl(0 \{vdd\} 1 \{vdd\})" savecurrent=false}
 C {lab_pin.sym} -360 -490 0 1 {name=p4 sig_type=std_logic lab=vcell}
 C {gnd.sym} -360 -410 0 0 {name=l5 lab=0}
-C {vsource.sym} -360 -300 0 0 {name=vwl value="dc 0 pwl(0 0 5n 0 5.2n \{vdd\} 25n \{vdd\} 25.2n 0 1.002151m 0 1.0021512m \{vdd\} 1.002161m \{vdd\} 1.0021612m 0)" savecurrent=false}
+C {vsource.sym} -360 -300 0 0 {name=vwl value="dc 0 pwl(0 0 5n 0 5.2n \{vdd\} 25n \{vdd\} 25.2n 0 \{standby + 2.151u\} 0 \{standby + 2.1512u\} \{vdd\} \{standby + 2.161u\} \{vdd\} \{standby + 2.1612u\} 0)" savecurrent=false}
 C {lab_pin.sym} -360 -350 0 1 {name=p6 sig_type=std_logic lab=wl}
 C {gnd.sym} -360 -270 0 0 {name=l7 lab=0}
 C {vcvs.sym} 440 -160 0 0 {name=ebl value=1}
@@ -65,7 +65,7 @@ C {switch_ngspice.sym} 1080 -400 2 0 {name=sblb model=precharge device_model=""}
 C {lab_pin.sym} 1140 -400 0 1 {name=p24 sig_type=std_logic lab=release}
 C {lab_pin.sym} 1140 -420 0 1 {name=p25 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1080 -480 0 1 {name=p26 sig_type=std_logic lab=blb}
-C {vsource.sym} -360 -160 0 0 {name=vrel value="dc 1 pwl(0 1 1.00215m 1 1.0021502m 0)" savecurrent=false}
+C {vsource.sym} -360 -160 0 0 {name=vrel value="dc 1 pwl(0 1 \{standby + 2.15u\} 1 \{standby + 2.1502u\} 0)" savecurrent=false}
 C {lab_pin.sym} -360 -210 0 1 {name=p8 sig_type=std_logic lab=release}
 C {gnd.sym} -360 -130 0 0 {name=l9 lab=0}
 C {capa.sym} 560 -400 0 0 {name=cbl m=1 value=20f}
@@ -73,6 +73,9 @@ C {gnd.sym} 560 -370 0 0 {name=l18 lab=0}
 C {capa.sym} 960 -400 0 0 {name=cblb m=1 value=20f}
 C {gnd.sym} 960 -370 0 0 {name=l27 lab=0}
 C {code_shown.sym} -360 0 0 0 {name=commands only_toplevel=false value=".param stored_q=0
+* The standby interval in seconds. The cace block overrides it.
+.param standby=1m
+.csparam standby=\{standby\}
 .nodeset v(xdut.q)=\{stored_q\} v(xdut.qb)=\{vdd - stored_q\}
 .model precharge sw vt=0.5 vh=0.1 ron=100 roff=1e15
 .option gmin=1e-15
@@ -86,9 +89,32 @@ set vhigh = \\"$&vhigh\\"
 set bottom = 0.05
 set top = 1.2
 set resolution = 0.005
-set tread = 1.002156e-3
-set tcheck = 1.00218e-3
-set tend = 1.00219e-3
+* ngspice puts a vector into a command with six digits and meas reads one with
+* seven, and a 100 ms standby needs nine. So meas counts the read and the check
+* from time = standby, and the stop of the tran line moves up one digit where
+* its six digits fall below the check.
+set tread = 2.156e-6
+set tcheck = 2.18e-6
+let stop_time = standby + 2.19e-6
+set tend = \\"$&stop_time\\"
+let digit = 10 ^ (floor(log10(stop_time)) - 5)
+if $tend lt (stop_time - digit / 10)
+  let stop_time = stop_time + digit
+  set tend = \\"$&stop_time\\"
+end
+* A change of one bit in a supply corner can flip a transient at its boundary
+* (ligret:drv-timestep in signoff/pending). So the corners after the standby go
+* in as text where six digits hold them to 1 ps, as at 1 ms, and otherwise as
+* stand-ins that a vector of exact times replaces.
+let hold_end = standby + 1.05e-6
+set written = 1
+foreach piece 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let up_time = hold_end + $piece * 5e-8
+  set up_text = \\"$&up_time\\"
+  if abs($up_text - up_time) gt 1e-12
+    set written = 0
+  end
+end
 set transients = 0
 
 foreach state 0 1
@@ -200,14 +226,27 @@ foreach state 0 1
       let down_level = $vhigh + ($vtest - $vhigh) * $piece / 20
       set ramp = \\"$ramp $&down_time $&down_level\\"
     end
-    set ramp = \\"$ramp 1.05e-6 $vtest 1.00105e-3 $vtest\\"
-    foreach piece 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-      let up_time = 1.00105e-3 + $piece * 5e-8
+    set ramp = \\"$ramp 1.05e-6 $vtest\\"
+    foreach piece 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      let up_time = hold_end + $piece * 5e-8
+      if $written = 0
+        let up_time = 2.1e-6 + $piece * 5e-8
+      end
       let up_level = $vtest + ($vhigh - $vtest) * $piece / 20
       set ramp = \\"$ramp $&up_time $&up_level\\"
     end
-    alter @vsup[pwl] = [ 0 $vhigh 5e-8 $vhigh $ramp 1.00205e-3 $vhigh ]
+    alter @vsup[pwl] = [ 0 $vhigh 5e-8 $vhigh $ramp ]
+    if $written = 0
+      let wave = @vsup[pwl]
+      foreach piece 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+        let corner = 44 + 2 * $piece
+        let wave[corner] = hold_end + $piece * 5e-8
+      end
+      alter @vsup[pwl] = wave
+    end
     tran 1n $tend 0 1u
+    let since = time - standby
+    setscale since
     let transients = $transients + 1
     set transients = \\"$&transients\\"
     meas tran bl_read find v(bl) at=$tread
@@ -324,6 +363,8 @@ C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tclev
 .option seed=CACE\{seed\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
+* The standby interval in seconds, after the commands block's 1 ms.
+.param standby=CACE\{standby\}
 .include CACE\{DUT_path\}
 .control
 echo \\"$drv_static_q0_v $drv_static_q1_v $drv_static_v $drv_tran_q0_v $drv_tran_q1_v $drv_tran_v $drv_q0_v $drv_q1_v $drv_v $drv_transients\\" > CACE\{filename\}_CACE\{N\}.data
