@@ -39,8 +39,10 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a binding row
      - The bench prints each state's DRV, the larger of its static and transient values. The floor sums
        the two states' tails.
-     - Not built yet: the floor, its pytest case and ``make mc-long`` (pending ``ligret:vret``,
-       ``ligret:mc-long``).
+     - ``test_r3_one_gaussian_on_folded_drvs_puts_the_floor_short_and_the_per_state_floor_holds`` in
+       ``tests/test_stats.py`` (true floor 320 mV, one Gaussian on the sample DRV 290 mV, the per-state
+       floor 330 mV). ``make mc-long`` prints the counted tails beside the fitted ones (doc/drv.md). The
+       floor of ``vret.spice`` is not built (pending ``ligret:vret``).
    * - R4
      - The array test without mismatch passes at any Vret above the nominal DRV.
      - breaks a binding row
@@ -117,13 +119,17 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a command
      - A rail-draw budget of 1.5 pA per cell enters P(v) until the rail is measured, and ``rail`` and CI fail
        when the measured draw exceeds it. ``drv`` computes p(v) and the floor.
-     - Not built yet (pending ``ligret:ecc``, ``ligret:drv``, ``stbyrail``).
+     - ``ligret drv`` computes p(v) and the floor (doc/drv.md). The budget in P(v) is not built (pending
+       ``ligret:ecc``, ``stbyrail``).
    * - R15
      - Nothing checks the floor's arithmetic once CI only repeats the tool's own run.
      - breaks CI
      - A hand check on synthetic hold-SNM samples (p(v) within 10% of the closed form), cases just above
        and below 1.5e-8, the worst corner from unequal corners in both orders, and a garbled input.
-     - Not built yet (pending ``ligret:drv``, ``ligret:vret``).
+     - ``tests/test_stats.py``: the bound against its closed form computed apart in the test, cases at 0.9
+       and 1.1 times the target, the worst corner in both orders, garbled input, and a count over 100,000
+       synthetic sample sets in which the bound covered the true tail in 95.06%. CI's recomputation is not
+       built (pending ``ligret:vret``).
 
 Second review
 -------------
@@ -142,8 +148,9 @@ A second reading of the plan raised six cases. We ran the shortest simulation wh
      - The floor allows p = 3.9e-6 per cell, right for 256 cells, but the rail feeds a bank of 65,536, where
        that p loses data in about 23% of banks.
      - Nothing to run, the floor is not built.
-     - Not built yet. The floor is computed for the number of cells on the rail (``--cells``, 65,536 by
-       default, so p at most 1.5e-8), and CI's recomputation uses the same number. Pending ``ligret:vret``.
+     - ``ligret drv`` computes the floor for ``--cells`` cells on the rail, 65,536 by default, so p at most
+       1.53e-8 (``test_the_target_is_the_bank_loss_spread_over_the_cells_on_the_rail``). CI's recomputation
+       is not built (pending ``ligret:vret``).
    * - 2
      - Below a sample's DRV the cell keeps one state, so the favoured state reads back right at any supply
        and its per-state DRV prints the search bottom, which no Gaussian fits.
@@ -151,9 +158,10 @@ A second reading of the plan raised six cases. We ran the shortest simulation wh
        print one state's DRV at the bottom, 0.05 V. We also found that below the DRV at fs both nodes settle
        near the supply with a split of a few mV, so the drv deck counts a state as held only where it splits
        by more than half the supply.
-     - Not built yet. The floor must not fit a Gaussian to per-state DRVs that hold a mass at the search
-       bottom. It fits each state's hold SNM against supply over the samples and takes p(v) as the chance
-       that it is below zero, tested on simulated samples with favoured states. Pending ``ligret:vret``.
+     - The floor fits each state's hold SNM against supply over the samples (the hold bench) and takes
+       p(v) as the chance that it is below zero. ``test_case_2_favoured_states_at_the_search_bottom_do_not_move_the_floor``
+       in ``tests/test_stats.py`` moves the favoured states' per-state DRVs and the floor stays. The test is
+       weak by construction, since the floor reads no DRV.
    * - 3
      - Entering standby, the rail can dip far below Vret before the amplifier recovers, and a settled
        measurement cannot see it.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ligret import bench, size
+from ligret import bench, drv, size
 
 DESCRIPTION = """\
 LIGRET sizes a SKY130 6T cell for low-voltage standby, finds the data-retention
@@ -32,6 +32,19 @@ draw clean, has no model bin or exceeds the area row is printed as infeasible.
 The others run the snm, wm, leak and ncurve benches at each corner. The report
 goes to runs/RUNID/ with results.csv, results.json and PNG plots, and the
 terminal ends with the points that meet every cell row."""
+
+
+DRV_DESCRIPTION = """\
+Find the data-retention voltage of every Monte Carlo sample at each corner: the
+lowest standby supply at which both stored states survive, each state's DRV the
+larger of its static and transient values. Print per corner the mean, sigma,
+mean + 3 sigma, largest and the states at the search bottom, and the worst
+corner against the DRV rows. Then p(v), the probability per cell that a state's
+hold SNM falls below zero at supply v (a Gaussian per state, at its one-sided
+95% upper bound), and the floor: the lowest supply at which the worst place's
+p(v) meets the target for --cells cells at 0.1% bank loss. The floor also takes
+the --temps places. Sample i of seed S gets the ngspice seed (S - 1) * 100000 + i.
+The report goes to runs/RUNID/ with results.csv, results.json and PNG plots."""
 
 
 class Parser(argparse.ArgumentParser):
@@ -81,6 +94,26 @@ def build_parser() -> Parser:
     sweep.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
     sweep.add_argument("--jobs", type=int, default=0, metavar="N",
                        help="workers, one ngspice or Magic each (default and most: the cores this process may use)")
+    retention = commands.add_parser("drv", help="Monte Carlo DRV per corner, p(v) and the floor",
+                                    description=DRV_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    retention.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
+    retention.add_argument("--corners", default=",".join(drv.CORNERS), metavar="LIST",
+                           help=f"corners at 27 C, comma-separated (default {','.join(drv.CORNERS)})")
+    retention.add_argument("--temps", default=drv.TEMPERATURE_PLACES, metavar="LIST",
+                           help=f"further places of the floor as CORNER@TEMP, or none (default {drv.TEMPERATURE_PLACES})")
+    retention.add_argument("--mc", type=int, default=40, metavar="N", help="mismatch samples per place (default 40)")
+    retention.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the sample set (default 1)")
+    retention.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"),
+                           help="the cell's netlist (extracted: build/BLOCK/BLOCK.ext.spice from make extract)")
+    retention.add_argument("--cells", type=int, default=drv.DEFAULT_CELLS, metavar="N",
+                           help=f"cells on the rail, for the floor's target (default {drv.DEFAULT_CELLS})")
+    retention.add_argument("--interval", action="store_true",
+                           help="also run the transient DRV of a few samples at the worst corner against the standby interval")
+    retention.add_argument("--tails", action="store_true",
+                           help="print the counted tails beside the Gaussian ones (for make mc-long)")
+    retention.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
+    retention.add_argument("--jobs", type=int, default=0, metavar="N",
+                           help="workers, one ngspice each (default and most: the cores this process may use)")
     return parser
 
 
@@ -95,6 +128,15 @@ def main(argv: list[str] | None = None) -> int:
                 arguments.block, arguments.bench, tuple(arguments.corner), arguments.engine, arguments.mc,
                 arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
             return bench.run(project, request)
+        if arguments.command == "drv":
+            temps = () if arguments.temps.strip().lower() == "none" else drv.parse_places(arguments.temps)
+            corners = tuple(item.strip() for item in arguments.corners.split(",") if item.strip())
+            if not corners:
+                raise bench.BadInput("--corners: name at least one corner")
+            request = drv.Request(arguments.block, corners, temps, arguments.mc, arguments.seed, arguments.netlist,
+                                  arguments.engine, arguments.jobs or bench.pool.cores(), arguments.cells,
+                                  arguments.interval, arguments.tails)
+            return drv.run(project, request)
         if arguments.command == "size":
             request = size.Request(arguments.block, arguments.ratio, arguments.wpd, arguments.pu, arguments.length,
                                    tuple(arguments.corner), arguments.engine, arguments.jobs or bench.pool.cores())

@@ -38,6 +38,8 @@ class Job:
     temperature: float
     sample: int | None
     seed: int
+    # Conditions of the datasheet beyond corner, supply, temperature and seed.
+    extra: tuple = ()
 
     @property
     def section(self) -> str:
@@ -47,7 +49,8 @@ class Job:
     @property
     def label(self) -> str:
         sample = "nominal" if self.sample is None else f"sample {self.sample} (seed {self.seed})"
-        return f"{self.corner} {self.temperature:g} C {self.vdd:g} V {sample}"
+        extra = "".join(f" {name}={value}" for name, value in self.extra)
+        return f"{self.corner} {self.temperature:g} C {self.vdd:g} V{extra} {sample}"
 
 
 @dataclass
@@ -64,14 +67,15 @@ def ngspice_seed(seed: int, sample: int) -> int:
     return (seed - 1) * SEED_STRIDE + sample
 
 
-def make_jobs(corners, vdd: float, temperature: float, mc: int | None, seed: int) -> list[Job]:
+def make_jobs(corners, vdd: float, temperature: float, mc: int | None, seed: int, extra=(), start: int = 1) -> list[Job]:
     jobs = []
     for corner in corners:
         if mc is None:
-            jobs.append(Job(len(jobs) + 1, corner, vdd, temperature, None, seed))
+            jobs.append(Job(start + len(jobs), corner, vdd, temperature, None, seed, tuple(extra)))
         else:
             for sample in range(1, mc + 1):
-                jobs.append(Job(len(jobs) + 1, corner, vdd, temperature, sample, ngspice_seed(seed, sample)))
+                jobs.append(Job(start + len(jobs), corner, vdd, temperature, sample, ngspice_seed(seed, sample),
+                                tuple(extra)))
     return jobs
 
 
@@ -166,7 +170,11 @@ def check_figures(bench: Bench, figures: dict) -> None:
 # SUBSTITUTION
 def conditions_of(job: Job, datasheet: Datasheet, bench: Bench, folder: Path, dut: Path, index: int) -> dict:
     pdk_root = os.environ.get("PDK_ROOT", "")
+    typical = {name: str(condition["typical"]) for name, condition in datasheet.conditions.items()
+               if isinstance(condition, dict) and "typical" in condition}
     return {
+        **typical,
+        **{name: str(value) for name, value in job.extra},
         "corner": job.section,
         "vdd": f"{job.vdd:g}",
         "temperature": f"{job.temperature:g}",
@@ -284,17 +292,25 @@ def primitive_symbol(datasheet: Datasheet, out: Path) -> None:
 class OwnEngine:
     name = "own"
 
-    def __init__(self, datasheet: Datasheet, bench: Bench, reason: str):
+    def __init__(self, datasheet: Datasheet, bench: Bench, reason: str, cell: Path | None = None):
         self.datasheet, self.bench = datasheet, bench
         self.line = f"engine: own ({reason})"
         self.notes: list[str] = []
         self.netlist_text = ""
+        # A cell netlist from elsewhere, such as the extracted one, replaces the schematic's.
+        self.cell = cell
         self.dut: Path | None = None
 
     def prepare(self, folder: Path) -> None:
         netlists = folder / "netlist"
         netlists.mkdir(parents=True, exist_ok=True)
-        self.dut = cell_netlist(self.datasheet, netlists / "schematic")
+        if self.cell is None:
+            self.dut = cell_netlist(self.datasheet, netlists / "schematic")
+        else:
+            if not self.cell.is_file():
+                raise EngineError(f"no cell netlist {self.cell}")
+            (netlists / "layout").mkdir(exist_ok=True)
+            self.dut = Path(shutil.copy(self.cell, netlists / "layout" / f"{self.datasheet.block}.spice"))
         shutil.copy(self.bench.template, netlists / self.bench.template.name)
         primitive_symbol(self.datasheet, netlists)
         deck = xschem_netlist(netlists / self.bench.template.name, netlists, f"{self.bench.template.stem}.spice",
@@ -397,6 +413,10 @@ class CaceEngine:
         conditions["temperature"] = {**conditions.get("temperature", {}), "typical": first.temperature}
         conditions["seed"] = {key: value for key, value in conditions.get("seed", {}).items() if key != "typical"}
         conditions["seed"]["enumerate"] = list(dict.fromkeys(job.seed for job in jobs))
+        for name, value in first.extra:
+            if name not in conditions:
+                raise EngineError(f"{sheet.path}: no default condition {name}")
+            conditions[name] = {**conditions[name], "typical": value}
         target = root / sheet.path.relative_to(sheet.root)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(yaml.safe_dump(raw, sort_keys=False))
@@ -408,7 +428,7 @@ class CaceEngine:
         groups = {}
         for job in jobs:
             section = None if job.sample is None else job.section
-            groups.setdefault((section, job.vdd, job.temperature), []).append(job)
+            groups.setdefault((section, job.vdd, job.temperature, job.extra), []).append(job)
         outcomes = []
         for number, group in enumerate(groups.values(), start=1):
             outcomes += self.run_group(group, folder / f"group-{number}", tick)

@@ -1,0 +1,132 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ligret import drv, engine
+
+ROOT = Path(__file__).resolve().parent.parent
+LIGRET = Path(sys.executable).parent / "ligret"
+
+
+def outcome(corner, sample, drv_v, q0, q1, temperature=27.0, error=None):
+    job = engine.Job(sample, corner, 1.8, temperature, sample, sample)
+    figures = {} if error else {"drv_v": drv_v, "drv_q0_v": q0, "drv_q1_v": q1}
+    return engine.Outcome(job, figures, error)
+
+
+def test_the_distribution_of_one_corner_by_hand():
+    # DRVs 0.10, 0.12, 0.14 V: mean 0.12 V, sample sigma 0.02 V, mean + 3 sigma 0.18 V.
+    outcomes = [outcome("sf", 1, 0.10, 0.10, 0.05), outcome("sf", 2, 0.12, 0.05, 0.12),
+                outcome("sf", 3, 0.14, 0.14, 0.09), outcome("tt", 1, 0.2, 0.2, 0.1),
+                outcome("sf", 4, None, None, None, error="ngspice error")]
+    found = drv.distribution(outcomes, [drv.Place("sf", 27.0)])
+    entry = found["sf@27"]
+    assert entry["mean"] == pytest.approx(0.12) and entry["sigma"] == pytest.approx(0.02)
+    assert entry["mean_plus_3sigma"] == pytest.approx(0.18) and entry["largest"] == 0.14
+    assert entry["at_bottom"] == 2 and entry["failed"] == 1 and entry["samples"] == 4
+
+
+def test_one_sample_gives_no_statistics():
+    found = drv.distribution([outcome("tt", 1, 0.1, 0.1, 0.1)], [drv.Place("tt", 27.0)])
+    assert "mean" not in found["tt@27"]
+
+
+@pytest.mark.parametrize("static, values, rises", [
+    (0.235, [0.06, 0.08, 0.12, 0.18, 0.22], True),
+    (0.235, [0.22, 0.18, 0.12, 0.08, 0.06], False),
+    (0.235, [0.06, 0.06, 0.06, 0.06, 0.06], False),
+    (0.235, [0.06, 0.08, None, 0.18, 0.22], False),
+    (0.100, [0.06, 0.08, 0.10, 0.12, 0.15], False),
+])
+def test_the_interval_study_asks_the_transient_drv_to_rise_toward_the_static(static, values, rises):
+    assert drv.rises_toward(static, values) is rises
+
+
+@pytest.mark.parametrize("text, message", [("sf-40", "CORNER@TEMP"), ("sf@cold", "CORNER@TEMP"), ("@-40", "CORNER@TEMP")])
+def test_a_garbled_place_fails(text, message):
+    with pytest.raises(drv.BadInput, match=message):
+        drv.parse_places(text)
+
+
+def test_places_of_the_floor_add_the_temperatures_once():
+    request = drv.Request("cell6t", ("tt", "sf"), ("sf@-40", "sf@-40", "tt@27"), 40, 1, "schematic", None, 2)
+    main, extra = drv.places_of(request, drv.CORNERS)
+    assert [place.key for place in main] == ["tt@27", "sf@27"] and [place.key for place in extra] == ["sf@-40"]
+    with pytest.raises(drv.BadInput, match="unknown corner nokit"):
+        drv.places_of(drv.Request("cell6t", ("nokit",), (), 40, 1, "schematic", None, 2), drv.CORNERS)
+
+
+@pytest.mark.parametrize("arguments, env, message", [
+    (("--mc", "0"), {}, "--mc 0"),
+    (("--corners", "tt,nokit"), {}, "unknown corner nokit"),
+    (("--seed", "-1"), {}, "--seed -1"),
+    ((), {"PDK": "nokit"}, "no kit at"),
+    (("--temps", "sf@cold"), {}, "CORNER@TEMP"),
+    (("--netlist", "extracted", "--engine", "cace"), {}, None),
+])
+def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, env, message):
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    sentinel = project / "runs" / "drv-earlier" / "results.csv"
+    sentinel.parent.mkdir(parents=True)
+    sentinel.write_text("engine: own (an earlier run)\n")
+    result = subprocess.run([str(LIGRET), "drv", "cell6t", *arguments], cwd=project, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, **env})
+    assert result.returncode == 2 and result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("ligret drv: error:"), result.stderr
+    if message:
+        assert message in lines[0]
+    assert sorted(path.name for path in (project / "runs").iterdir()) == ["drv-earlier"]
+    assert sentinel.read_text() == "engine: own (an earlier run)\n"
+
+
+def project_copy(tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    return project
+
+
+def test_a_three_sample_run_reports_the_distribution_p_of_v_and_the_floor(tmp_path):
+    # With 2 samples the 95% bound on a tail is so wide that no supply up to 0.8 V meets 1.5e-8.
+    import csv
+    import json
+    project = project_copy(tmp_path)
+    result = subprocess.run([str(LIGRET), "drv", "cell6t", "--corners", "fs", "--temps", "none", "--mc", "3",
+                             "--engine", "own", "--jobs", "2"], cwd=project, capture_output=True, text=True,
+                            timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("engine: own (forced by --engine own")
+    assert "worst corner fs 27 C by mean + 3 sigma" in result.stdout
+    assert any(line.startswith("floor: ") and line.endswith("for 65536 cells, set by fs 27 C") for line in lines)
+    report = project / "runs" / "drv-cell6t-fs@27-schematic-own-mc3-seed1"
+    assert {"results.csv", "results.json", "report.txt", "histogram-fs.png", "p_of_v.png"} <= \
+        {path.name for path in report.iterdir()}
+    rows = list(csv.DictReader((report / "results.csv").open().readlines()[1:]))
+    # signoff's fs samples 1 and 2 on the schematic: 0.106914 V and 0.135351 V.
+    assert [(row["sample"], row["ngspice_seed"]) for row in rows] == [("1", "1"), ("2", "2"), ("3", "3")]
+    assert [round(float(row["drv_v"]), 4) for row in rows[:2]] == [0.1069, 0.1354]
+    data = json.loads((report / "results.json").read_text())
+    assert data["worst_corner"] == "fs@27" and data["failed"] == 0
+    assert 0.05 < data["floor"]["floor_v"] < 0.8
+
+
+def test_an_ngspice_run_that_dies_is_a_counted_failure_that_fails_the_command(tmp_path):
+    project = project_copy(tmp_path)
+    template = project / "blocks" / "cell6t" / "cace" / "templates" / "tb_drv.sch"
+    text = template.read_text()
+    assert "* RESULTS\n" in text
+    template.write_text(text.replace("* RESULTS\n", "* RESULTS\nlet broken = v(no_such_node)\n", 1))
+    result = subprocess.run([str(LIGRET), "drv", "cell6t", "--corners", "tt", "--temps", "none", "--mc", "2",
+                             "--engine", "own", "--jobs", "2"], cwd=project, capture_output=True, text=True,
+                            timeout=900)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "failed: tt 27 C 1.8 V sample 1 (seed 1): ngspice error" in result.stdout
+    assert "samples: 2 drv and 2 hold runs, failed: 2" in result.stdout

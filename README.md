@@ -7,7 +7,7 @@ Results* (Kumar, Qin, Ishwar, Rabaey and Ramchandran, ISQED 2008) with a [31,26,
 off three drawn blocks: the bitcell `cell6t`, a 16x16 array and a standby rail.
 
 Today the repository holds `cell6t` (schematic, Magic layout, benches, CACE datasheet and its sign-off) and
-the first `ligret` commands, `ligret bench` and `ligret size`. The other commands, the array and the rail are listed as not
+the `ligret` commands `bench`, `size` and `drv`. The other commands, the array and the rail are listed as not
 built in `signoff/pending`.
 
 ## Set-up and use
@@ -62,8 +62,21 @@ row per point and corner), a PNG of each point's butterflies and N-curve at its 
 with the specification's limits. The terminal ends with the points that meet every cell row, with the
 present sizes marked.
 
-`make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine, and
-`ligret size cell6t` at its defaults on 2 cores.
+`ligret drv cell6t --corners tt,ss,ff,sf,fs --mc 40 --seed 7` runs the drv bench for each mismatch sample
+at each corner and prints per corner the mean, sigma, mean + 3 sigma and largest DRV and the states at the
+search bottom, then the worst corner against the DRV rows. It also runs the hold bench (the hold butterfly
+at every supply from 50 mV to 800 mV) at those corners and at the `--temps` places (tt, ss and sf at -40 C,
+ff and fs at 125 C) and prints p(v), each state's Gaussian tail of hold SNM below zero at its one-sided 95%
+upper bound, summed, beside the counted fraction of samples whose DRV exceeds v, and the floor, the lowest
+supply at which the worst place meets the target for `--cells` cells (65,536) at 0.1% bank loss.
+`--netlist extracted` takes `build/cell6t/cell6t.ext.spice` from `make extract` and runs on the own engine.
+`--interval` adds the transient DRV of 3 samples at the worst corner for standby intervals from 10 us to
+100 ms. The report holds a histogram per corner, `p_of_v.png` and, with `--interval`, `interval.png`.
+`make mc-long` runs 500 samples at sf and fs with the counted tails beside the Gaussian ones (`--tails`).
+
+`make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine,
+`ligret size cell6t` at its defaults on 2 cores, and `ligret drv` at 40 samples and 5 corners through each
+engine.
 
 ## Tools
 
