@@ -73,16 +73,36 @@ def judge(row: datasheets.Row, values: list[float], sampled: bool) -> dict:
     return {"row": row.name, "figure": figure, "how": how, "verdict": verdict}
 
 
-def choose_engine(sheet, bench, forced: str | None):
+def engine_choice(forced: str | None, own_because: str | None = None) -> tuple[str, str]:
+    """The engine's name and its report line: CACE when it imports, unless forced or OWN_BECAUSE says otherwise."""
     version, reason = engines.cace_status()
     if forced == "cace" and version is None:
         raise BadInput(f"--engine cace: cace not importable: {reason}")
     if forced == "own":
-        why = f"forced by --engine own; cace {version} importable" if version else f"cace not importable: {reason}"
-        return engines.OwnEngine(sheet, bench, why)
-    if version is None:
-        return engines.OwnEngine(sheet, bench, f"cace not importable: {reason}")
-    return engines.CaceEngine(sheet, bench, version)
+        why = "forced by --engine own"
+    elif own_because:
+        why = own_because
+    elif version is None:
+        return "own", f"engine: own (cace not importable: {reason})"
+    else:
+        return "cace", f"engine: cace {version}"
+    return "own", f"engine: own ({why}; cace {version} importable)" if version else \
+        f"engine: own (cace not importable: {reason})"
+
+
+def choose_engine(sheet, bench, forced: str | None):
+    name, line = engine_choice(forced)
+    if name == "own":
+        return engines.OwnEngine(sheet, bench, line.removeprefix("engine: own (")[:-1])
+    return engines.CaceEngine(sheet, bench, line.removeprefix("engine: cace "))
+
+
+def require(tools) -> None:
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise BadInput(f"{tool} is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise BadInput("PDK_ROOT is not set")
 
 
 def prepare(project: Path, request: Request):
@@ -93,11 +113,7 @@ def prepare(project: Path, request: Request):
         raise BadInput(f"--seed {request.seed}: seeds start at 1")
     if request.workers < 1:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
-    for tool in ("ngspice", "xschem"):
-        if shutil.which(tool) is None:
-            raise BadInput(f"{tool} is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise BadInput("PDK_ROOT is not set")
+    require(("ngspice", "xschem"))
     try:
         sheet = datasheets.load(project, request.block)
         bench = sheet.bench(request.bench)

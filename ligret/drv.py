@@ -106,9 +106,7 @@ def prepare(project: Path, request: Request) -> Plan:
         raise BadInput(f"--cells {request.cells}: at least one cell")
     if request.netlist not in ("schematic", "extracted"):
         raise BadInput(f"--netlist {request.netlist}: schematic or extracted")
-    for tool in ("ngspice", "xschem"):
-        if shutil.which(tool) is None:
-            raise BadInput(f"{tool} is not on PATH")
+    benches.require(("ngspice", "xschem"))
     kit = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
     if not os.environ.get("PDK_ROOT") or not (kit / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
         raise BadInput(f"no kit at {kit}: PDK_ROOT and PDK name the folder of the kit")
@@ -123,22 +121,9 @@ def prepare(project: Path, request: Request) -> Plan:
         cell = project / "build" / request.block / f"{request.block}.ext.spice"
         if not cell.is_file():
             raise BadInput(f"--netlist extracted: no {cell.relative_to(project)}; make extract builds it")
-    version, reason = engines.cace_status()
-    if request.engine == "cace" and version is None:
-        raise BadInput(f"--engine cace: cace not importable: {reason}")
     if request.engine == "cace" and cell is not None:
         raise BadInput("--netlist extracted runs on the own engine: CACE extracts the layout itself")
-    if request.engine == "own" or version is None or cell is not None:
-        if request.engine == "own":
-            why = f"forced by --engine own; cace {version} importable" if version else f"cace not importable: {reason}"
-        elif cell is not None:
-            why = f"--netlist extracted runs on the own engine; cace {version} importable" if version else \
-                f"cace not importable: {reason}"
-        else:
-            why = f"cace not importable: {reason}"
-        name, line = "own", f"engine: own ({why})"
-    else:
-        name, line = "cace", f"engine: cace {version}"
+    name, line = benches.engine_choice(request.engine, "--netlist extracted runs on the own engine" if cell else None)
     return Plan(sheet, drv, hold, main, extra, name, line, cell, benches._typical(sheet, "vdd"))
 
 

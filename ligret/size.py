@@ -222,11 +222,7 @@ def prepare(project: Path, request: Request):
     points = grid(ratios, widths, pull_ups, request.length)
     if request.workers < 1:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
-    for tool in ("ngspice", "xschem", "magic"):
-        if shutil.which(tool) is None:
-            raise BadInput(f"{tool} is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise BadInput("PDK_ROOT is not set")
+    benches.require(("ngspice", "xschem", "magic"))
     try:
         sheet = datasheets.load(project, request.block)
         for name in BENCHES:
@@ -240,16 +236,7 @@ def prepare(project: Path, request: Request):
     if unknown:
         raise BadInput(f"unknown corner {', '.join(unknown)}: {request.block} runs at "
                        f"{', '.join(sheet.benches['snm'].corners)}")
-    forced = request.engine
-    version, reason = engines.cace_status()
-    if forced == "cace" and version is None:
-        raise BadInput(f"--engine cace: cace not importable: {reason}")
-    if forced == "own" or version is None:
-        why = f"forced by --engine own; cace {version} importable" if forced == "own" and version else \
-            f"cace not importable: {reason}"
-        engine_name, engine_line = "own", f"engine: own ({why})"
-    else:
-        engine_name, engine_line = "cace", f"engine: cace {version}"
+    engine_name, engine_line = benches.engine_choice(request.engine)
     return sheet, points, tuple(corners), engine_name, engine_line
 
 
