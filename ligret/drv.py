@@ -328,6 +328,7 @@ class Floor:
     floors: dict = field(default_factory=dict)
     counted: dict = field(default_factory=dict)
     counted_p: dict = field(default_factory=dict)
+    gaussian_p: dict = field(default_factory=dict)
 
 
 def floor_report(plan: Plan, request: Request, hold_outcomes, found: dict) -> tuple[list[str], Floor | None]:
@@ -356,6 +357,9 @@ def floor_report(plan: Plan, request: Request, hold_outcomes, found: dict) -> tu
                              for key, found_points in points.items()}
         result.samples_by_place = {key: len(lobes[key]) for key in labels}
         result.counted_p = {key: {mv: counted_loss(lobes[key], mv) for mv in result.supplies_mv} for key in labels}
+        if request.tails:
+            result.gaussian_p = {key: {mv: gaussian_loss(lobes[key], mv) for mv in result.supplies_mv}
+                                 for key in labels}
         floor = stats.worst_floor(result.p_by_place, target)
     except stats.StatsError as error:
         lines = [f"floor: not found, {error}"]
@@ -384,6 +388,16 @@ def counted_loss(samples, millivolts: int) -> float:
     return sum(sum(1 for sample in samples if getattr(sample[millivolts], lobe) <= 0) for lobe in ("a", "b")) / len(samples)
 
 
+def gaussian_loss(samples, millivolts: int) -> float | None:
+    """p(v) from the Gaussian bounds alone, without the counted floor under them, or None where no Gaussian fits."""
+    from ligret import stats
+
+    try:
+        return sum(stats.tail_bound([getattr(sample[millivolts], lobe) for sample in samples]) for lobe in ("a", "b"))
+    except stats.StatsError:
+        return None
+
+
 def floor_json(floor: Floor | None):
     if floor is None:
         return None
@@ -392,7 +406,8 @@ def floor_json(floor: Floor | None):
             "supplies_v": [mv / 1000 for mv in floor.supplies_mv], "samples": floor.samples_by_place,
             "p": {key: {str(mv): value for mv, value in p.items()} for key, p in floor.p_by_place.items()},
             "counted_drv_above_v": {str(mv): value for mv, value in floor.counted.items()},
-            "counted_p": {key: {str(mv): value for mv, value in p.items()} for key, p in floor.counted_p.items()}}
+            "counted_p": {key: {str(mv): value for mv, value in p.items()} for key, p in floor.counted_p.items()},
+            "gaussian_p": {key: {str(mv): value for mv, value in p.items()} for key, p in floor.gaussian_p.items()}}
 
 
 def pv_plot(path: Path, floor: Floor, request: Request) -> None:
@@ -431,11 +446,14 @@ def tail_lines(found: dict, rows, floor: Floor | None) -> list[str]:
             lines.append(f"tail at {entry['place'].label}: fraction of samples with DRV above {row.max:g} V counted "
                          f"{counted:.4f}, Gaussian from mean and sigma {gaussian:.3g}")
     if floor is not None:
+        # p(v) itself never falls under the count, so the tail check sets the Gaussian bounds alone beside it.
         for key, counted in floor.counted_p.items():
-            shown = [(mv, counted[mv], floor.p_by_place[key][mv]) for mv in floor.supplies_mv
-                     if counted[mv] > 0 or floor.p_by_place[key][mv] >= 1e-2]
-            for mv, count, fitted in shown:
-                lines.append(f"p(v) at {key}, {mv / 1000:.3f} V: counted {count:.4f}, fitted {fitted:.3g}")
+            for mv in floor.supplies_mv:
+                gaussian = floor.gaussian_p.get(key, {}).get(mv)
+                if counted[mv] > 0 or (gaussian is not None and gaussian >= 1e-3):
+                    fitted = "no fit" if gaussian is None else f"{gaussian:.3g}"
+                    lines.append(f"p(v) at {key}, {mv / 1000:.3f} V: counted {counted[mv]:.4f}, Gaussian bound "
+                                 f"alone {fitted}, p(v) {floor.p_by_place[key][mv]:.3g}")
     return lines
 
 

@@ -130,3 +130,16 @@ def test_an_ngspice_run_that_dies_is_a_counted_failure_that_fails_the_command(tm
     assert result.returncode == 1, result.stdout + result.stderr
     assert "failed: tt 27 C 1.8 V sample 1 (seed 1): ngspice error" in result.stdout
     assert "samples: 2 drv and 2 hold runs, failed: 2" in result.stdout
+
+
+def test_the_tail_check_sets_the_gaussian_bound_alone_beside_the_count():
+    from ligret import stats
+    from ligret.curves import Lobes
+    # Ten samples, one of which has lost its states at 300 mV: p(v) takes the count, the Gaussian bound does not.
+    margins = [0.030, 0.032, 0.028, 0.035, 0.025, 0.031, 0.029, 0.033, 0.027, 0.0]
+    samples = [{300: Lobes(value, 0.2 + value)} for value in margins]
+    alone = drv.gaussian_loss(samples, 300)
+    assert alone == pytest.approx(stats.tail_bound(margins) + stats.tail_bound([0.2 + value for value in margins]))
+    assert drv.counted_loss(samples, 300) == pytest.approx(0.1)
+    same = [{300: Lobes(0.0, 0.0)} for _ in range(3)]
+    assert drv.gaussian_loss(same, 300) is None and drv.counted_loss(same, 300) == 2.0
