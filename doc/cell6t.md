@@ -178,8 +178,8 @@ figures, so they gate nothing. `signoff run` notes the bench as not run, since n
 `signoff sim` runs it.
 
 The table gives the extracted cell (Magic, capacitance only) at 27 C and 1.8 V. Each corner C came from
-`signoff sim signoff/cell6t.toml ncurve --corner C -j 1 --out /tmp/ncurve_extracted/C`, on the working tree
-at commit 8432252, uncommitted.
+`signoff sim signoff/cell6t.toml ncurve --corner C -j 1 --out DIR`, with a scratch folder as DIR, on the
+working tree at commit 8432252 with the N-curve bench that landed in commit 130af0a.
 
 | corner | SVNM (V) | SINM (uA) | WTV (V) | WTI (uA) |
 |---|---|---|---|---|
