@@ -36,3 +36,19 @@ the cell with xschem for each worker's group of runs.
 | `ligret size cell6t` | 379 s | 734 s |
 
 It printed: points: 18, infeasible: 12, meeting every cell row: 6, failed runs: 0, report: runs/size-cell6t-r1.5-2.5x3-w0.42-1.26x3-p0.5-1x2-l0.3-tt+ss+ff+sf+fs-cace/
+
+## DRV command
+
+`ligret drv cell6t --corners tt,ss,ff,sf,fs --temps none --mc 40 --seed 1` ran through each engine, one after the other in one run, on 2026-12-24 on AMD EPYC (8 cores on the machine),
+with `--jobs 6` for both. Each of the 200 samples runs the drv bench and the hold bench.
+
+| engine | wall time | CPU time | CPU per sample |
+|---|---|---|---|
+| own (forced by --engine own; cace 2.13.0 importable) | 291 s | 1464 s | 7.32 s |
+| cace 2.13.0 | 543 s | 2931 s | 14.65 s |
+| ratio, CACE over own | 1.87 | 2.00 | |
+
+The two runs gave the same floor:
+
+- own: floor: 0.400 V for 65536 cells, set by sf 27 C
+- CACE: floor: 0.400 V for 65536 cells, set by sf 27 C
