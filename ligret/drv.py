@@ -279,7 +279,7 @@ def run(project: Path, request: Request, out=print) -> int:
         lines += tail_lines(found, rows, floor)
     interval = None
     if request.interval and worst is not None:
-        interval = interval_study(plan, request, found[worst]["place"], drv_outcomes, scratch / "interval", workers)
+        interval = interval_study(plan, request, found[worst]["place"], scratch / "interval", workers)
         lines += interval["lines"]
     failed = [outcome for outcome in drv_outcomes + hold_outcomes + (interval["outcomes"] if interval else [])
               if outcome.error]
@@ -458,7 +458,7 @@ def tail_lines(found: dict, rows, floor: Floor | None) -> list[str]:
 
 
 # INTERVAL STUDY
-def interval_study(plan: Plan, request: Request, place: Place, drv_outcomes, folder: Path, workers: int) -> dict:
+def interval_study(plan: Plan, request: Request, place: Place, folder: Path, workers: int) -> dict:
     count = min(INTERVAL_SAMPLES, request.mc)
     jobs = []
     for interval in INTERVALS_S:

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ligret import drv, engine
+from test_cli import project_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 LIGRET = Path(sys.executable).parent / "ligret"
@@ -69,9 +69,7 @@ def test_places_of_the_floor_add_the_temperatures_once():
     (("--netlist", "extracted", "--engine", "cace"), {}, None),
 ])
 def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, env, message):
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
+    project = project_copy(tmp_path)
     sentinel = project / "runs" / "drv-earlier" / "results.csv"
     sentinel.parent.mkdir(parents=True)
     sentinel.write_text("engine: own (an earlier run)\n")
@@ -84,13 +82,6 @@ def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, env, m
         assert message in lines[0]
     assert sorted(path.name for path in (project / "runs").iterdir()) == ["drv-earlier"]
     assert sentinel.read_text() == "engine: own (an earlier run)\n"
-
-
-def project_copy(tmp_path):
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
-    return project
 
 
 def test_a_three_sample_run_reports_the_distribution_p_of_v_and_the_floor(tmp_path):

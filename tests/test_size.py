@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ligret import size
+from test_cli import project_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 LIGRET = Path(sys.executable).parent / "ligret"
@@ -123,10 +124,7 @@ def test_the_schematic_takes_the_point_sizes():
     (("size", "cell6t", "--corner", "nokit"), "unknown corner nokit"),
 ])
 def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, message):
-    import shutil
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
+    project = project_copy(tmp_path)
     sentinel = project / "runs" / "size-earlier" / "results.csv"
     sentinel.parent.mkdir(parents=True)
     sentinel.write_text("engine: own (an earlier run)\n")
@@ -141,10 +139,7 @@ def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, messag
 # A TWO-POINT SWEEP
 @pytest.fixture(scope="module")
 def two_points(tmp_path_factory):
-    import shutil
-    project = tmp_path_factory.mktemp("size") / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
+    project = project_copy(tmp_path_factory.mktemp("size"))
     result = ligret("size", "cell6t", "--ratio", "2.0:2.0", "--wpd", "0.84:0.84", "--pu", "0.5:1.0:0.5",
                     "--corner", "tt", "--jobs", "2", cwd=project)
     return project, result
@@ -185,10 +180,7 @@ def test_a_two_point_sweep_reports_both_points_and_marks_the_present_cell(two_po
 
 
 def test_a_point_over_the_area_row_is_infeasible_and_the_others_run(tmp_path):
-    import shutil
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
+    project = project_copy(tmp_path)
     # At wpd 0.42 the access device lengthens and the cell grows past 12 um2 (12.0048 and 13.5828 um2).
     result = ligret("size", "cell6t", "--ratio", "2.0:2.5:0.5", "--wpd", "0.42:0.84:0.42", "--pu", "1.0:1.0",
                     "--corner", "tt", "--engine", "own", "--jobs", "2", cwd=project)
@@ -213,10 +205,7 @@ def test_a_device_without_a_model_bin_makes_the_point_infeasible(tmp_path):
 
 
 def test_a_layout_script_that_stops_fails_the_sweep_and_names_the_point(tmp_path):
-    import shutil
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
+    project = project_copy(tmp_path)
     script = project / "blocks" / "cell6t" / "layout" / "cell6t.tcl"
     script.write_text('error "a planted stop of this test"\n' + script.read_text())
     result = ligret("size", "cell6t", "--ratio", "2.0:2.0", "--wpd", "0.84:0.84", "--pu", "1.0:1.0",
