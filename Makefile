@@ -13,11 +13,11 @@ PY := $(VENV)/bin/python
 
 CELL := blocks/cell6t
 
-.PHONY: all test setup tools venv views netlists layout decks extract signoff-cell6t pytest pending xschem-home bench performance mc-long
+.PHONY: all test setup tools venv views netlists layout decks extract vret-check signoff-cell6t pytest pending xschem-home bench performance mc-long
 
 all: setup views layout bench signoff-cell6t pending
 
-test: setup views layout pytest signoff-cell6t pending
+test: setup views layout pytest vret-check signoff-cell6t pending
 
 # COMMITTED VIEWS
 # The rules build the netlist and decks under build/views, and signoff's
@@ -126,6 +126,11 @@ mc-long: venv
 
 pytest: venv
 	$(PY) -m pytest -q -rx
+
+# CI recomputes the floor that blocks/stbyrail/vret.spice names, with its
+# netlist, engine and seeds, and fails unless the floor and Vret agree.
+vret-check: venv extract
+	$(VENV)/bin/ligret rail stbyrail --vret check
 
 # SIGN-OFF
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN exits 0 while every failure is

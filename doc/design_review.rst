@@ -78,7 +78,9 @@ yet says so, and ``signoff/pending`` holds that part.
      - CI never reruns the floor, so a resized cell keeps a stale Vret.
      - breaks a binding row
      - CI recomputes the floor from its own DRV samples.
-     - Not built yet (pending ``ligret:vret``).
+     - ``make test`` runs ``ligret rail stbyrail --vret check``, which recomputes the floor of the run that
+       ``blocks/stbyrail/vret.spice`` names (R12). ``tests/test_rail.py`` holds a stale, a missing and a
+       garbled ``vret.spice``, each of which fails (doc/ecc.md).
 
 .. list-table:: Second round (R11 to R15)
    :header-rows: 1
@@ -106,7 +108,10 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks CI
      - The floor comes from the extracted cell, the own engine and fixed seeds, and CI recomputes it with
        the same inputs in whole millivolts, DC only, in at most 3 minutes on 2 cores.
-     - Not built yet (pending ``ligret:vret``).
+     - The CI step ``ligret rail stbyrail --vret check`` (133 s on 2 cores here for 400 hold runs, printed
+       by each run) and the stale, missing and garbled cases of ``tests/test_rail.py``. It runs the hold
+       butterflies within 20 mV of the committed floor only, which ``ligret:vret`` in ``signoff/pending``
+       lists.
    * - R13
      - One halved unit of a ladder of equal units moves a 0.40 V tap by about 24 mV, inside the band, so the
        halved-resistor fault cannot be caught.
@@ -119,8 +124,9 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a command
      - A rail-draw budget of 1.5 pA per cell enters P(v) until the rail is measured, and ``rail`` and CI fail
        when the measured draw exceeds it. ``drv`` computes p(v) and the floor.
-     - ``ligret drv`` computes p(v) and the floor (doc/drv.md). The budget in P(v) is not built (pending
-       ``ligret:ecc``, ``stbyrail``).
+     - ``ligret drv`` computes p(v) and the floor (doc/drv.md). ``ligret ecc`` holds the budget in P(v)
+       (``test_rail_draw_enters_the_power`` in ``tests/test_ecc.py``).
+       The measured draw against the budget waits for the rail (pending ``ligret:rail``, ``stbyrail``).
    * - R15
      - Nothing checks the floor's arithmetic once CI only repeats the tool's own run.
      - breaks CI
@@ -177,11 +183,14 @@ A second reading of the plan raised six cases. We ran the shortest simulation wh
      - P(v) counts the cell current at v, but a linear regulator draws it from 1.8 V, which can reverse the
        coding result.
      - Nothing to run, ``ecc`` is not built.
-     - Not built yet. P(v) is 1.8 V times the whole current drawn from VDD per cell, and the sympy case
-       uses that form. Pending ``ligret:ecc``.
+     - P(v) is 1.8 V times the whole current drawn from VDD per cell. ``tests/test_ecc.py`` checks the
+       arithmetic against a sympy closed form and holds a case where the 1.8 V form and the paper's form pick
+       different schemes. For our cell both forms pick no coding at the place that sets the floor
+       (doc/ecc.md).
    * - 6
      - The band widens with the rail's own error, so a poor rail always passes.
      - Nothing to run, the rail is not built.
-     - Not built yet. A rail-error allowance is fixed before design, and ``rail --vret auto`` and CI fail
-       when Vret exceeds the recomputed floor plus that allowance, 20 mV and rounding. Pending
-       ``ligret:vret``.
+     - The 30 mV allowance is fixed in ``ligret/rail.py``. ``rail --vret auto`` sets Vret to the floor plus
+       the allowance, 20 mV and rounding, and CI's check fails when Vret differs from that or sits more than
+       60 mV above the floor (``tests/test_rail.py``). The checks against the measured rail error wait for
+       the rail (pending ``ligret:rail``).

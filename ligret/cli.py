@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ligret import bench, drv, size
+from ligret import bench, drv, ecc, rail, size
 
 DESCRIPTION = """\
 LIGRET sizes a SKY130 6T cell for low-voltage standby, finds the data-retention
@@ -45,6 +45,30 @@ hold SNM falls below zero at supply v (a Gaussian per state, at its one-sided
 p(v) meets the target for --cells cells at 0.1% bank loss. The floor also takes
 the --temps places. Sample i of seed S gets the ngspice seed (S - 1) * 100000 + i.
 The report goes to runs/RUNID/ with results.csv, results.json and PNG plots."""
+
+ECC_DESCRIPTION = f"""\
+Standby power per useful bit against the standby supply v, after Fundamental
+Data Retention Limits in SRAM Standby: with no coding (a word of K cells
+survives when all retain), with the [N,K,3] Hamming code (a word survives when
+at most one of its N cells fails) and the fundamental limit over the fraction of
+retaining cells. p(v) and the floor come from a ligret drv run. P(v) is
+{ecc.REGULATOR_SUPPLY_V} V times the whole current per cell, the cell's leakage at v (mean of both
+states, from the leaksweep bench at each place of the drv run, on its netlist
+and engine) plus the rail-draw budget of {ecc.RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell; the paper's
+form, v times the cell's leakage, is printed beside it. Per place and for the
+place that sets the floor, print the supply that minimises each curve on a 1 mV
+grid from --vmin to --vmax, the minimum and the saving against no coding at the
+floor. The report goes to runs/RUNID/ with results.csv, results.json and PNGs."""
+
+
+RAIL_DESCRIPTION = f"""\
+With --vret auto, read the floor of a ligret drv run on the extracted cell
+through the own engine, and write blocks/stbyrail/vret.spice with Vret, the
+floor plus the {rail.RAIL_ERROR_ALLOWANCE_MV} mV rail-error allowance and the {rail.NOISE_MARGIN_MV} mV noise margin rounded up
+to {rail.STEP_MV} mV, the floor, and the run and command that made it. With --vret check,
+rerun that command's hold butterflies (DC only) within {rail.WINDOW_MV} mV of the committed
+floor, recompute the floor and fail unless it and Vret agree in whole
+millivolts. Sizing the rail itself is not built yet."""
 
 
 class Parser(argparse.ArgumentParser):
@@ -114,7 +138,40 @@ def build_parser() -> Parser:
     retention.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
     retention.add_argument("--jobs", type=int, default=0, metavar="N",
                            help="workers, one ngspice each (default and most: the cores this process may use)")
+    coding = commands.add_parser("ecc", help="power per useful bit with and without a Hamming code",
+                                 description=ECC_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    coding.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
+    coding.add_argument("--code", default="31,26", metavar="N,K", help="Hamming code, length and data bits (default 31,26)")
+    coding.add_argument("--vmin", type=float, default=0.2, metavar="V", help="lowest standby supply in V (default 0.2)")
+    coding.add_argument("--vmax", type=float, default=0.8, metavar="V", help="highest standby supply in V (default 0.8)")
+    coding.add_argument("--cells", type=int, metavar="N",
+                        help="cells on the rail, for the floor's target (default: the drv run's)")
+    coding.add_argument("--drv", metavar="RUNID",
+                        help="the drv run that gives p(v) and the floor (default: the run that "
+                             "blocks/stbyrail/vret.spice names)")
+    coding.add_argument("--jobs", type=int, default=0, metavar="N",
+                        help="workers, one ngspice each (default and most: the cores this process may use)")
+    standby = commands.add_parser("rail", help="Vret from the floor of a drv run, and CI's check of it",
+                                  description=RAIL_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    standby.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (stbyrail)")
+    standby.add_argument("--vret", required=True, choices=("auto", "check"),
+                         help="auto: write blocks/stbyrail/vret.spice from a drv run; check: recompute its floor")
+    standby.add_argument("--drv", metavar="RUNID",
+                         help="the drv run for --vret auto (default: the run of " + " ".join(rail.default_drv_command())
+                         + ")")
+    standby.add_argument("--jobs", type=int, default=0, metavar="N",
+                         help="workers, one ngspice each (default and most: the cores this process may use)")
     return parser
+
+
+def drv_request(arguments) -> drv.Request:
+    temps = () if arguments.temps.strip().lower() == "none" else drv.parse_places(arguments.temps)
+    corners = tuple(item.strip() for item in arguments.corners.split(",") if item.strip())
+    if not corners:
+        raise bench.BadInput("--corners: name at least one corner")
+    return drv.Request(arguments.block, corners, temps, arguments.mc, arguments.seed, arguments.netlist,
+                       arguments.engine, arguments.jobs or bench.pool.cores(), arguments.cells,
+                       arguments.interval, arguments.tails)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -129,14 +186,14 @@ def main(argv: list[str] | None = None) -> int:
                 arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
             return bench.run(project, request)
         if arguments.command == "drv":
-            temps = () if arguments.temps.strip().lower() == "none" else drv.parse_places(arguments.temps)
-            corners = tuple(item.strip() for item in arguments.corners.split(",") if item.strip())
-            if not corners:
-                raise bench.BadInput("--corners: name at least one corner")
-            request = drv.Request(arguments.block, corners, temps, arguments.mc, arguments.seed, arguments.netlist,
-                                  arguments.engine, arguments.jobs or bench.pool.cores(), arguments.cells,
-                                  arguments.interval, arguments.tails)
-            return drv.run(project, request)
+            return drv.run(project, drv_request(arguments))
+        if arguments.command == "ecc":
+            request = ecc.Request(arguments.block, arguments.code, arguments.vmin, arguments.vmax, arguments.cells,
+                                  arguments.drv, arguments.jobs or bench.pool.cores())
+            return ecc.run(project, request)
+        if arguments.command == "rail":
+            request = rail.Request(arguments.block, arguments.vret, arguments.drv, arguments.jobs or bench.pool.cores())
+            return rail.run(project, request)
         if arguments.command == "size":
             request = size.Request(arguments.block, arguments.ratio, arguments.wpd, arguments.pu, arguments.length,
                                    tuple(arguments.corner), arguments.engine, arguments.jobs or bench.pool.cores())

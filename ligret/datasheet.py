@@ -179,7 +179,7 @@ def _bench(name: str, parameter: dict, path: Path, root: Path, paths: dict, defa
     if config.get("script") and not script_variables:
         raise DatasheetError(f"{where}: a script with no script_variables")
     for row in rows:
-        if row.bench_figure not in figures and row.name not in UNMEASURED:
+        if row.bench_figure not in figures:
             raise DatasheetError(f"{where}: row {row.name} judges {row.figure}, which the bench does not give")
     templates = root / paths["templates"]
     scripts = root / paths.get("scripts", "scripts")
@@ -195,10 +195,6 @@ def _bench(name: str, parameter: dict, path: Path, root: Path, paths: dict, defa
         corners,
         rows,
     )
-
-
-# Rows whose figure needs a part not built yet. The bench runs without them.
-UNMEASURED = {"leak_ratio"}
 
 
 def _row(row, where: str) -> Row:

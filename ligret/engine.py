@@ -394,6 +394,11 @@ class CaceEngine:
             shutil.copytree(sheet.folder(key), root / paths[key])
         if "scripts" in paths and sheet.folder("scripts").is_dir():
             shutil.copytree(sheet.folder("scripts"), root / paths["scripts"])
+        # Benches that need Vret include it from the rail's folder beside the block.
+        vret = sheet.root.parent / "stbyrail" / "vret.spice"
+        if vret.is_file():
+            (folder / "stbyrail").mkdir(parents=True, exist_ok=True)
+            shutil.copy(vret, folder / "stbyrail" / "vret.spice")
         if self.bench.spiceinit is not None:
             target = root / self.bench.spiceinit.relative_to(sheet.root)
             target.parent.mkdir(parents=True, exist_ok=True)

@@ -145,6 +145,11 @@ def stage_point(project: Path, block: str, point: Point, folder: Path) -> datash
         shutil.rmtree(target)
     for name in ("xschem", "cace", "layout"):
         shutil.copytree(source / name, target / name)
+    # The leak bench includes Vret from the rail's folder beside the block.
+    vret = project / "blocks" / "stbyrail" / "vret.spice"
+    if vret.is_file():
+        (folder / "blocks" / "stbyrail").mkdir(parents=True, exist_ok=True)
+        shutil.copy(vret, folder / "blocks" / "stbyrail" / "vret.spice")
     schematic = target / "xschem" / f"{block}.sch"
     schematic.write_text(schematic_with(schematic.read_text(), point.sizes))
     return datasheets.parse(target / "cace" / f"{block}.yaml", block)
@@ -379,8 +384,12 @@ def figures_at(result: PointResult, corner: str) -> tuple[dict, list[str]]:
     return figures, errors
 
 
+# Vret comes from the present cell's floor, so a grid point is not judged on it.
+PRESENT_CELL_ONLY = {"leak_ratio"}
+
+
 def cell_rows(sheet) -> list:
-    rows = [row for name in BENCHES for row in sheet.benches[name].rows if row.name not in datasheets.UNMEASURED]
+    rows = [row for name in BENCHES for row in sheet.benches[name].rows if row.name not in PRESENT_CELL_ONLY]
     return rows + list(sheet.benches["area"].rows)
 
 

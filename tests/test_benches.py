@@ -31,8 +31,9 @@ def cell_with(extra):
     return text.replace(".ends", extra + "\n.ends")
 
 
-def run_bench(bench, cell_text, folder, benches=BENCHES):
-    body = (benches / f"{bench}.sp").read_text().splitlines()[1:]
+def run_bench(bench, cell_text, folder, benches=BENCHES, root=ROOT):
+    # signoff gives the project's root as $ROOT, where the leak bench finds Vret.
+    body = [line.replace("$ROOT", str(root)) for line in (benches / f"{bench}.sp").read_text().splitlines()[1:]]
     deck = [f"{bench} bench under test", ".param vdd=1.8", ".temp 27", *corner_lines(), ".include cells.spice", *body]
     (folder / "cells.spice").write_text(cell_text)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -66,6 +67,58 @@ def test_leak_gives_no_figure_for_a_lost_state(tmp_path):
     assert "leak_q1_pa = lost" in output
     assert "a stored state was lost" in output
     assert figure(output, "leak_pa") is None
+
+
+def root_with_vret(folder, text):
+    (folder / "blocks" / "stbyrail").mkdir(parents=True)
+    (folder / "blocks" / "stbyrail" / "vret.spice").write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("node, leaky_state", [("Q", "q0"), ("QB", "q1")])
+def test_leak_at_vret_reports_the_worse_state_and_the_ratio(tmp_path, node, leaky_state):
+    # 100 GOhm from a storage node to VDD adds 5 pA at 0.5 V while that node stores 0.
+    root = root_with_vret(tmp_path / "root", "* bench test\n.param vret_floor=0.45\n.param vret=0.5\n")
+    output = run_bench("leak", cell_with(f"Rextra {node} VDD 1e11"), tmp_path, root=root)
+    names = ("leak_vret_v", "leak_vret_q0_pa", "leak_vret_q1_pa", "leak_vret_pa", "leak_pa", "ratio_vret")
+    leak = {name: figure(output, name) for name in names}
+    assert None not in leak.values(), output[-2000:]
+    assert leak["leak_vret_v"] == 0.5
+    leaky, other = (leak["leak_vret_q0_pa"], leak["leak_vret_q1_pa"])[:: 1 if leaky_state == "q0" else -1]
+    assert leaky - other == pytest.approx(5.0, abs=0.5)
+    assert leak["leak_vret_pa"] == leaky
+    assert leak["ratio_vret"] == pytest.approx(leak["leak_pa"] / leak["leak_vret_pa"], rel=1e-6)
+
+
+@pytest.mark.parametrize("vret, held", [(0.15, False), (0.25, True)])
+def test_leak_gives_no_ratio_for_a_state_lost_at_vret(tmp_path, vret, held):
+    # 100 GOhm from Q to VSS loses the stored 1 below about 0.19 V and keeps it at 1.8 V.
+    root = root_with_vret(tmp_path / "root", f".param vret_floor=0.1\n.param vret={vret}\n")
+    output = run_bench("leak", cell_with("Rextra Q VSS 1e11"), tmp_path, root=root)
+    assert figure(output, "leak_pa") is not None, output[-2000:]
+    assert figure(output, "leak_vret_q0_pa") is not None, output[-2000:]
+    if held:
+        assert figure(output, "leak_vret_q1_pa") is not None
+        assert figure(output, "ratio_vret") is not None
+    else:
+        assert "leak_vret_q1_pa = lost" in output
+        assert "a stored state was lost at Vret" in output
+        assert figure(output, "leak_vret_pa") is None
+        assert figure(output, "ratio_vret") is None
+
+
+@pytest.mark.parametrize("text", [None, ".param vret_floor=0.43\n", ".param vret_floor=0.43\n.param vret=half\n"],
+                         ids=["missing", "no-vret", "garbled"])
+def test_leak_fails_without_a_readable_vret(tmp_path, text):
+    root = tmp_path / "root"
+    if text is None:
+        root.mkdir()
+    else:
+        root_with_vret(root, text)
+    output = run_bench("leak", CELL.read_text(), tmp_path, root=root)
+    assert re.search(r"(?i)error", output), output[-2000:]
+    for name in ("leak_vret_v", "leak_vret_pa", "ratio_vret"):
+        assert figure(output, name) is None, output[-2000:]
 
 
 @pytest.mark.parametrize("node, weak_state", [("Q", "q1"), ("QB", "q0")])

@@ -24,6 +24,7 @@ def project_copy(tmp_path):
     project = tmp_path / "project"
     shutil.copytree(ROOT / "blocks" / "cell6t", project / "blocks" / "cell6t")
     shutil.copytree(ROOT / "signoff", project / "signoff")
+    shutil.copytree(ROOT / "blocks" / "stbyrail", project / "blocks" / "stbyrail")
     return project
 
 

@@ -73,7 +73,7 @@ def parsed(text, tmp_path):
 
 def test_the_datasheet_rows_are_the_locked_rows():
     sheet = datasheet.parse(SHEET, "cell6t")
-    assert set(sheet.benches) == {"snm", "ncurve", "hold", "wm", "leak", "drv", "area"}
+    assert set(sheet.benches) == {"snm", "ncurve", "hold", "wm", "leak", "leaksweep", "drv", "area"}
     assert differences(sheet, LOCKED.read_text()) == []
 
 

@@ -149,14 +149,16 @@ def test_a_missing_run_folder_fails(tmp_path):
 # ONE MISMATCH DRAW
 def test_the_supply_loop_keeps_the_mismatch_draw(tmp_path):
     # The curves at 790 mV and 800 mV after the whole loop from 50 mV equal
-    # those of a run that starts at 790 mV, so alter redraws nothing.
+    # those of a run that starts at 790 mV, so alter redraws nothing and a
+    # window of supplies, as CI's recomputation of the floor runs, gives the
+    # same curves as the whole range.
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     header, _ = engine.expand_libraries(
         f".lib {library} sf_mm\n.option seed=3\n.temp 27\n.param vdd=1.8\n"
         f".include {ROOT / 'blocks' / 'cell6t' / 'netlist' / 'cell6t.spice'}\n")
     deck = DECK.read_text().replace("**** begin user architecture code", header + "**** begin user architecture code")
-    assert "set millivolts = 50\n" in deck
-    for name, text in (("whole", deck), ("short", deck.replace("set millivolts = 50\n", "set millivolts = 790\n"))):
+    assert ".param hold_from=50\n" in deck
+    for name, text in (("whole", deck), ("short", deck.replace(".param hold_from=50\n", ".param hold_from=790\n"))):
         folder = tmp_path / name
         folder.mkdir()
         (folder / "hold.sp").write_text(text)

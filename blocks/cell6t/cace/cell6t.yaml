@@ -73,6 +73,16 @@ default_conditions:
     description: time at the standby supply in the drv bench
     unit: s
     typical: 0.001
+  hold_from:
+    display: First hold supply
+    description: lowest supply of the hold butterflies
+    unit: mV
+    typical: 50
+  hold_to:
+    display: Last hold supply
+    description: highest supply of the hold butterflies
+    unit: mV
+    typical: 800
 
 tools:
   snm: &snm_tool
@@ -102,6 +112,15 @@ tools:
       script: hold.py
       script_variables: [hold_points, hold_both_lobes_v, hold_snm_top_v]
       spiceinit_path: cace/spiceinit
+  leaksweep: &leaksweep_tool
+    ngspice:
+      template: tb_leaksweep.sch
+      format: ascii
+      suffix: .data
+      variables: []
+      script: leaksweep.py
+      script_variables: [leaksweep_points, leaksweep_top_pa, leaksweep_held_v]
+      spiceinit_path: cace/spiceinit
   wm: &wm_tool
     ngspice:
       template: tb_wm.sch
@@ -114,7 +133,8 @@ tools:
       template: tb_leak.sch
       format: ascii
       suffix: .data
-      variables: [leak_q0_pa, leak_q1_pa, leak_pa, leak_bitlines_low_q0_pa, leak_bitlines_low_q1_pa]
+      variables: [leak_q0_pa, leak_q1_pa, leak_pa, leak_bitlines_low_q0_pa, leak_bitlines_low_q1_pa,
+                  leak_vret_v, leak_vret_q0_pa, leak_vret_q1_pa, leak_vret_pa, ratio_vret]
       spiceinit_path: cace/spiceinit
   drv: &drv_tool
     ngspice:
@@ -173,7 +193,7 @@ parameters:
   # (ligret.curves.read_hold). These figures check the runs and judge nothing.
   hold:
     display: Hold SNM against supply
-    description: hold butterflies from 50 mV to 800 mV in 10 mV steps, word line at 0 V, bit lines at the supply
+    description: hold butterflies from hold_from to hold_to in 10 mV steps, word line at 0 V, bit lines at the supply
     tool: *hold_tool
     spec:
       hold_points:
@@ -187,6 +207,29 @@ parameters:
           value: any
       hold_snm_top_v:
         display: Hold SNM at 800 mV
+        unit: V
+        typical:
+          value: any
+
+  # P(v) of the ECC study takes the mean of both states' currents at each supply
+  # in the run folders (ligret.leakage.read_sweep). These figures check the runs
+  # and judge nothing.
+  leaksweep:
+    display: Standby leakage against supply
+    description: current into VDD, BL and BLB per stored state from 1.8 V down to 50 mV in 1 mV steps, word line at 0 V, bit lines at the supply
+    tool: *leaksweep_tool
+    spec:
+      leaksweep_points:
+        display: Supplies
+        typical:
+          value: any
+      leaksweep_top_pa:
+        display: Mean leakage at 1.8 V
+        unit: pA
+        typical:
+          value: any
+      leaksweep_held_v:
+        display: Lowest supply with both states held
         unit: V
         typical:
           value: any
@@ -206,7 +249,7 @@ parameters:
 
   leak:
     display: Standby leakage
-    description: current into VDD, BL and BLB in standby, worse stored state
+    description: current into VDD, BL and BLB in standby, worse stored state, at the supply and at Vret from blocks/stbyrail/vret.spice
     tool: *leak_tool
     spec:
       leak_pa:
@@ -214,6 +257,16 @@ parameters:
         unit: pA
         maximum:
           value: 100
+      leak_vret_pa:
+        display: Leakage at Vret
+        unit: pA
+        typical:
+          value: any
+      ratio_vret:
+        display: Leakage at the supply over that at Vret
+        unit: x
+        typical:
+          value: any
     rows:
       - {name: leakage, figure: leak.leak_pa, max: 100, unit: pA, corners: [tt]}
       - {name: leak_ratio, figure: leak.ratio_vret, min: 5, unit: x, corners: [tt], stretch: true}

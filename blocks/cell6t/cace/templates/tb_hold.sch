@@ -49,6 +49,11 @@ C {lab_pin.sym} 600 -150 0 1 {name=p16 sig_type=std_logic lab=xdut.q}
 C {res.sym} 840 -200 0 0 {name=rforceqb value=1e15 m=1}
 C {lab_pin.sym} 840 -150 0 1 {name=p19 sig_type=std_logic lab=xdut.qb}
 C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".option gmin=1e-15
+* The supplies of the butterflies in mV. The cace block overrides them.
+.param hold_from=50
+.param hold_to=800
+.csparam hold_from=\{hold_from\}
+.csparam hold_to=\{hold_to\}
 
 .control
 * The loop is broken by forcing one storage node through 1 mOhm, so the other
@@ -56,11 +61,15 @@ C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".option gmi
 set wr_singlescale
 set wr_vecnames
 * HOLD BUTTERFLIES
-* The supply and both bit lines step from 50 mV to 800 mV by alter, without a
-* reset, so every curve comes from the same mismatch draw. The sweep step is
-* the supply over 200, which resolves a lobe of a few mV near the DRV.
-set millivolts = 50
-while $millivolts le 800
+* The supply and both bit lines step from hold_from to hold_to in 10 mV by
+* alter, without a reset, so every curve comes from the same mismatch draw. The
+* sweep step is the supply over 200, which resolves a lobe of a few mV near the
+* DRV. A supply's curves do not depend on the range around it.
+let first = hold_from
+let last = hold_to
+set millivolts = \\"$&first\\"
+set last = \\"$&last\\"
+while $millivolts le $last
   let supply = $millivolts / 1000
   let step = supply / 200
   set supply = \\"$&supply\\"
@@ -89,6 +98,9 @@ C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tclev
 .option seed=CACE\{seed\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
+* The supplies of the butterflies in mV, after the commands block's range.
+.param hold_from=CACE\{hold_from\}
+.param hold_to=CACE\{hold_to\}
 .include CACE\{DUT_path\}
 * The curves go to CACE\{simpath\}, where the hold script reads them.
 .control

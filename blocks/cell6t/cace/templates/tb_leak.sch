@@ -31,8 +31,12 @@ C {vsource.sym} 360 -200 0 0 {name=vblb value="dc \{vdd\}" savecurrent=false}
 C {lab_pin.sym} 360 -250 0 1 {name=p12 sig_type=std_logic lab=blb}
 C {gnd.sym} 360 -170 0 0 {name=l13 lab=0}
 C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".param stored_q=0
-.nodeset v(xdut.q)=\{stored_q\} v(xdut.qb)=\{vdd - stored_q\}
+.param stored_qb=\{vdd\}
+.nodeset v(xdut.q)=\{stored_q\} v(xdut.qb)=\{stored_qb\}
 .option gmin=1e-15
+* Vret comes from blocks/stbyrail/vret.spice, which the vret block below or the
+* cace block includes.
+.csparam vret=\{vret\}
 
 .control
 * The nodeset chooses the state. The reset that changes it keeps the
@@ -44,6 +48,7 @@ set lost = 0
 foreach state 0 1
   if $state = 1
     alterparam stored_q = $vhigh
+    alterparam stored_qb = 0
     reset
   end
   * Lines 1 puts the bit lines at the supply (the standby bias), and 0 at 0 V.
@@ -85,7 +90,70 @@ else
 end
 echo \\"leak_bitlines_low_q0_pa = $leak_bitlines_low_q0_pa\\"
 echo \\"leak_bitlines_low_q1_pa = $leak_bitlines_low_q1_pa\\"
+* STANDBY CURRENT AT VRET
+* The supply and both bit lines go to Vret, and the nodeset at Vret's rails
+* chooses each state, since one at the levels of a lower supply settled on the
+* metastable point. A lost state leaves one solution whose sign means nothing,
+* so a held state must split by more than half of Vret.
+let vlow = vret
+set vlow = \\"$&vlow\\"
+set lost_vret = 0
+foreach state 0 1
+  let high = $state * $vlow
+  let low = $vlow - high
+  set high = \\"$&high\\"
+  set low = \\"$&low\\"
+  alterparam stored_q = $high
+  alterparam stored_qb = $low
+  reset
+  alter @vsup[dc] = $vlow
+  alter @vbl[dc] = $vlow
+  alter @vblb[dc] = $vlow
+  op
+  let held = ((v(xdut.q) - v(xdut.qb)) * (2 * $state - 1)) gt (0.5 * $vlow)
+  let current = -(i(vsup) + i(vbl) + i(vblb)) * 1e12
+  set held = \\"$&held\\"
+  if $held = 1
+    set leak_vret_\{$state\} = \\"$&current\\"
+  else
+    set leak_vret_\{$state\} = lost
+    set lost_vret = 1
+  end
+  destroy all
+end
+set leak_vret_v = $vlow
+set leak_vret_q0_pa = $leak_vret_0
+set leak_vret_q1_pa = $leak_vret_1
+set leak_vret_pa = lost
+set ratio_vret = lost
+echo \\"leak_vret_v = $leak_vret_v\\"
+echo \\"leak_vret_q0_pa = $leak_vret_q0_pa\\"
+echo \\"leak_vret_q1_pa = $leak_vret_q1_pa\\"
+if $lost_vret = 1
+  echo \\"leak bench: a stored state was lost at Vret, so no ratio\\"
+else
+  set leak_vret_pa = $leak_vret_0
+  if $leak_vret_1 gt $leak_vret_0
+    set leak_vret_pa = $leak_vret_1
+  end
+  echo \\"leak_vret_pa = $leak_vret_pa\\"
+  * A current of 0 or less at Vret is a broken run, not a large ratio.
+  if $lost = 0
+    if $leak_vret_pa gt 0
+      let ratio = $leak_pa / $leak_vret_pa
+      set ratio_vret = \\"$&ratio\\"
+      echo \\"ratio_vret = $ratio_vret\\"
+    else
+      echo \\"leak bench: no current at Vret, so no ratio\\"
+    end
+  end
+end
 .endc"}
+C {code_shown.sym} 0 1500 0 0 {name=vret only_toplevel=false spice_ignore="tcleval([expr ![info exists ::signoff_deck]])" value="* VRET UNDER SIGNOFF
+* Only the decks of make decks hold this block. signoff runs each deck in a
+* folder of its own and gives the project's root as $ROOT, so the deck names
+* the file from there.
+.include $ROOT/blocks/stbyrail/vret.spice"}
 C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER
 * signoff supplies the models, seed, temperature, supply and cell itself,
 * so make decks leaves this block out of its decks.
@@ -94,6 +162,8 @@ C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tclev
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{DUT_path\}
+* The datasheet's root is blocks/cell6t, and Vret's file is in the folder beside it.
+.include CACE\{root\}/../stbyrail/vret.spice
 .control
-echo \\"$leak_q0_pa $leak_q1_pa $leak_pa $leak_bitlines_low_q0_pa $leak_bitlines_low_q1_pa\\" > CACE\{filename\}_CACE\{N\}.data
+echo \\"$leak_q0_pa $leak_q1_pa $leak_pa $leak_bitlines_low_q0_pa $leak_bitlines_low_q1_pa $leak_vret_v $leak_vret_q0_pa $leak_vret_q1_pa $leak_vret_pa $ratio_vret\\" > CACE\{filename\}_CACE\{N\}.data
 .endc"}

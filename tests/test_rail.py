@@ -1,0 +1,182 @@
+import json
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ligret import rail
+from test_cli import project_copy, runs_snapshot
+
+ROOT = Path(__file__).resolve().parent.parent
+LIGRET = Path(sys.executable).parent / "ligret"
+# Five tt samples of seed 1 on the schematic put the floor at 300 mV (ligret drv
+# cell6t --corners tt --temps none --mc 5 --seed 1 --netlist schematic --engine own).
+SMALL_COMMAND = ("ligret drv cell6t --corners tt --temps none --mc 5 --seed 1 --netlist schematic --engine own "
+                 "--cells 65536")
+SMALL_RUN = "drv-cell6t-tt@27-schematic-own-mc5-seed1"
+DEFAULT_RUN = "drv-cell6t-tt@27+ss@27+ff@27+sf@27+fs@27+tt@-40+ss@-40+sf@-40+ff@125+fs@125-extracted-own-mc40-seed7"
+
+
+def ligret(project, *arguments):
+    return subprocess.run([str(LIGRET), *arguments], cwd=project, capture_output=True, text=True, timeout=600)
+
+
+def vret_text(run=SMALL_RUN, command=SMALL_COMMAND, floor="0.300", vret="0.350"):
+    return "\n".join(["* a vret.spice of the test", f"* run: {run}", f"* command: {command}",
+                      f".param vret_floor={floor}", f".param vret={vret}", ""])
+
+
+@pytest.mark.parametrize("floor_mv, vret_mv", [(430, 480), (420, 470), (431, 490), (439, 490), (440, 490),
+                                               (300, 350)])
+def test_vret_is_the_floor_plus_50_mv_rounded_up_to_10_mv(floor_mv, vret_mv):
+    assert rail.vret_of(floor_mv) == vret_mv
+    assert rail.judge_vret(floor_mv, vret_mv) == []
+
+
+@pytest.mark.parametrize("floor_mv, vret_mv, message", [
+    (430, 470, "not the floor"), (430, 490, "not the floor"), (430, 500, "more than 60 mV above")])
+def test_a_vret_off_its_floor_is_wrong(floor_mv, vret_mv, message):
+    assert any(message in line for line in rail.judge_vret(floor_mv, vret_mv))
+
+
+def test_the_committed_vret_file_reads_and_names_an_extracted_own_run():
+    committed = rail.read_vret(ROOT / rail.VRET_FILE)
+    assert rail.judge_vret(committed.floor_mv, committed.vret_mv) == []
+    words = shlex.split(committed.command)
+    assert words[:3] == ["ligret", "drv", "cell6t"]
+    assert words[words.index("--netlist") + 1] == "extracted" and words[words.index("--engine") + 1] == "own"
+
+
+@pytest.mark.parametrize("text, message", [
+    (vret_text(vret="0.35a"), "is not a number"),
+    (vret_text(floor="0.3005"), "whole number of millivolts"),
+    (vret_text(floor="-0.300"), "whole number of millivolts"),
+    (vret_text().replace(".param vret=0.350\n", ""), "no vret"),
+    (vret_text().replace("* run:", "* ran:"), "no run"),
+    (vret_text() + ".param vret=0.360\n", "a second vret"),
+    (vret_text() + "vret 0 0.35\n", "not a line of vret.spice"),
+    ("", "no run, command, vret_floor, vret"),
+])
+def test_a_garbled_vret_file_fails(tmp_path, text, message):
+    path = tmp_path / "vret.spice"
+    path.write_text(text)
+    with pytest.raises(rail.BadInput, match=message):
+        rail.read_vret(path)
+
+
+def test_a_missing_vret_file_fails(tmp_path):
+    with pytest.raises(rail.BadInput, match="not found"):
+        rail.read_vret(tmp_path / "vret.spice")
+
+
+def small_project(tmp_path, text):
+    project = project_copy(tmp_path)
+    (project / rail.VRET_FILE).write_text(text)
+    return project
+
+
+def test_the_check_passes_a_fresh_vret_and_fails_a_stale_one(tmp_path):
+    project = small_project(tmp_path, vret_text())
+    fresh = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
+    assert fresh.returncode == 0, fresh.stdout + fresh.stderr
+    assert "vret check passed: floor 300 mV and Vret 350 mV" in fresh.stdout
+    assert "hold butterflies from 280 mV to 320 mV, 5 runs" in fresh.stdout
+    assert "recomputation: 5 hold runs on 2 workers in" in fresh.stdout
+    # A resized cell would leave a floor 10 mV off; so does an edited file.
+    (project / rail.VRET_FILE).write_text(vret_text(floor="0.310", vret="0.360"))
+    stale = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
+    assert stale.returncode == 1
+    assert "vret check failed: floor 300 mV recomputed against 310 mV" in stale.stdout
+    (project / rail.VRET_FILE).write_text(vret_text(vret="0.340"))
+    low = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
+    assert low.returncode == 1 and "Vret 340 mV is not the floor 300 mV" in low.stdout
+
+
+@pytest.mark.parametrize("floor, vret, message", [
+    ("0.200", "0.250", "the floor lies above 220 mV"),
+    ("0.400", "0.450", "so the floor lies at or below it"),
+])
+def test_the_check_fails_a_floor_far_off_the_recomputed_one(tmp_path, floor, vret, message):
+    project = small_project(tmp_path, vret_text(floor=floor, vret=vret))
+    result = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
+    assert result.returncode == 1 and message in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    (vret_text(vret="oops"), "is not a number"),
+    (vret_text(run="drv-cell6t-tt@27-schematic-own-mc5-seed2"), "not the drv-cell6t-tt@27-schematic-own-mc5-seed2"),
+    (vret_text(command="ligret bench cell6t hold"), "is no ligret drv command"),
+    (vret_text(command="ligret drv cell6t --mc five"), "does not parse"),
+])
+def test_the_check_of_a_missing_or_garbled_vret_file_fails_in_one_line(tmp_path, text, message):
+    project = project_copy(tmp_path)
+    path = project / rail.VRET_FILE
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    result = ligret(project, "rail", "stbyrail", "--vret", "check")
+    assert result.returncode == 2 and message in result.stderr and len(result.stderr.splitlines()) == 1, result.stderr
+
+
+def drv_run(project, floor_v=0.43, netlist="extracted", engine="own (forced by --engine own)"):
+    report = {"engine": engine, "netlist": netlist, "mc": 40, "seed": 7, "cells": 65536,
+              "corners": {f"{corner}@27": {} for corner in ("tt", "ss", "ff", "sf", "fs")},
+              "floor": {"target": 1.53e-8, "floor_v": floor_v, "place": "sf@-40",
+                        "p": {key: {"430": 2.9e-9} for key in
+                              ("tt@27", "ss@27", "ff@27", "sf@27", "fs@27", "tt@-40", "ss@-40", "sf@-40", "ff@125",
+                               "fs@125")}}}
+    folder = project / "runs" / DEFAULT_RUN
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results.json").write_text(json.dumps(report))
+    # The run names the extracted netlist, which make extract builds.
+    extracted = project / "build" / "cell6t" / "cell6t.ext.spice"
+    extracted.parent.mkdir(parents=True, exist_ok=True)
+    extracted.write_text("* stand-in for the test\n")
+    return folder
+
+
+def test_auto_writes_vret_from_the_drv_run(tmp_path):
+    project = project_copy(tmp_path)
+    drv_run(project)
+    result = ligret(project, "rail", "stbyrail", "--vret", "auto")
+    assert result.returncode == 0, result.stderr
+    written = rail.read_vret(project / rail.VRET_FILE)
+    assert (written.floor_mv, written.vret_mv, written.run) == (430, 480, DEFAULT_RUN)
+    assert shlex.split(written.command) == rail.default_drv_command()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: (folder / "results.json").unlink(), "no drv run at"),
+    (lambda folder: (folder / "results.json").write_text("{\"floor\": "), "garbled drv report"),
+    (lambda folder: (folder / "results.json").write_text("{\"floor\": {}}"), "garbled drv report"),
+])
+def test_auto_fails_on_a_missing_or_garbled_drv_run_and_writes_nothing(tmp_path, change, message):
+    project = project_copy(tmp_path)
+    change(drv_run(project))
+    before = (project / rail.VRET_FILE).read_bytes()
+    runs = runs_snapshot(project)
+    result = ligret(project, "rail", "stbyrail", "--vret", "auto")
+    assert result.returncode == 2 and message in result.stderr and len(result.stderr.splitlines()) == 1
+    assert (project / rail.VRET_FILE).read_bytes() == before and runs_snapshot(project) == runs
+
+
+@pytest.mark.parametrize("netlist, engine", [("schematic", "own (forced by --engine own)"), ("extracted", "cace 2.13.0")])
+def test_auto_takes_only_a_run_that_ci_can_repeat(tmp_path, netlist, engine):
+    project = project_copy(tmp_path)
+    drv_run(project, netlist=netlist, engine=engine)
+    result = ligret(project, "rail", "stbyrail", "--vret", "auto")
+    assert result.returncode == 2 and "extracted cell through the own engine" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("nokit", "--vret", "auto"), "unknown block nokit"),
+    (("stbyrail", "--vret", "auto", "--jobs", "-1"), "at least one worker"),
+    (("stbyrail", "--vret", "check", "--drv", "x"), "--drv goes with --vret auto"),
+])
+def test_bad_rail_input_fails_in_one_line(tmp_path, arguments, message):
+    result = ligret(project_copy(tmp_path), "rail", *arguments)
+    assert result.returncode == 2 and message in result.stderr and len(result.stderr.splitlines()) == 1

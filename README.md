@@ -7,8 +7,8 @@ Results* (Kumar, Qin, Ishwar, Rabaey and Ramchandran, ISQED 2008) with a [31,26,
 off three drawn blocks: the bitcell `cell6t`, a 16x16 array and a standby rail.
 
 Today the repository holds `cell6t` (schematic, Magic layout, benches, CACE datasheet and its sign-off) and
-the `ligret` commands `bench`, `size` and `drv`. The other commands, the array and the rail are listed as not
-built in `signoff/pending`.
+the `ligret` commands `bench`, `size`, `drv`, `ecc` and `rail --vret`. The other commands, the array and the
+rail's circuit are listed as not built in `signoff/pending`.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ Two commands do all the set-up on a fresh clone and run the work.
 | command | what it does |
 |---|---|
 | `make` | checks the tools, makes the venv under `build/venv` (with CACE where it installs), netlists the schematics and benches into `build/views`, draws the layout, runs `ligret bench cell6t snm --corner tt` through the default engine and runs the cell's sign-off |
-| `make test` | the same set-up, then pytest, then `signoff run signoff/cell6t.toml`, then prints `signoff/pending` |
+| `make test` | the same set-up, then pytest, then the recomputation of the floor that `blocks/stbyrail/vret.spice` names (`ligret rail stbyrail --vret check`), then `signoff run signoff/cell6t.toml`, then prints `signoff/pending` |
 
 `make test` is what CI runs (`.ci/run`). It works with an empty HOME.
 
@@ -73,6 +73,21 @@ supply at which the worst place meets the target for `--cells` cells (65,536) at
 `--interval` adds the transient DRV of 3 samples at the worst corner for standby intervals from 10 us to
 100 ms. The report holds a histogram per corner, `p_of_v.png` and, with `--interval`, `interval.png`.
 `make mc-long` runs 500 samples at sf and fs with the counted tails beside the Gaussian ones (`--tails`).
+
+`ligret ecc cell6t --code 31,26 --vmin 0.2 --vmax 0.8` takes p(v) and the floor from a drv run (`--drv
+RUNID`, by default the run that `blocks/stbyrail/vret.spice` names), runs the leaksweep bench (standby
+current of each stored state against supply, 1 mV steps) at each place of that run on its netlist and
+engine, and prints per place the supply that minimises the power per useful bit with no coding, with the
+Hamming code and at the fundamental limit, its minimum and the saving against no coding at the floor. P(v)
+is 1.8 V times the whole current per cell, the rail-draw budget of 1.5 pA per cell included, and the
+paper's form, v times the cell current, is printed beside it. doc/ecc.md gives the study for our cell.
+
+`ligret rail stbyrail --vret auto` writes `blocks/stbyrail/vret.spice` from the floor of a drv run on the
+extracted cell through the own engine (`--drv RUNID`, by default the run of the command that `ligret rail
+--help` names): Vret is the floor plus the rail-error allowance and the noise margin, rounded up to 10 mV.
+`ligret rail stbyrail --vret check`, which CI runs, repeats that run's hold butterflies within 20 mV of the
+committed floor and fails unless the recomputed floor and Vret agree in whole millivolts. The leak bench
+includes the file and prints `ratio_vret` for the stretch row `leak_ratio`.
 
 `make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine,
 `ligret size cell6t` at its defaults on 2 cores, and `ligret drv` at 40 samples and 5 corners through each

@@ -79,7 +79,7 @@ All figures are after extraction (Magic, capacitance only). The rows at 27 C and
 | write margin | at least 0.35 V | 0.634 V | fs |
 | leakage, tt | at most 100 pA | 2.40 pA | tt |
 | area | at most 12 um2 | 9.89 um2 | |
-| leakage ratio at Vret (stretch) | at least 5 | not measured, Vret does not exist yet | |
+| leakage ratio at Vret (stretch) | at least 5 | 14.0 at Vret 0.480 V (`signoff sim signoff/cell6t.toml leak --corner tt`) | tt |
 
 | corner | read SNM (V) | hold SNM (V) | write margin (V) |
 |---|---|---|---|
