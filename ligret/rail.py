@@ -230,9 +230,9 @@ def check(project: Path, request: Request, out=print) -> int:
     if floor is not None and floor.floors:
         # A place whose floor is the window's bottom has its own floor at or below it.
         labels = {place.key: place.label for place in plan.main + plan.extra}
-        lines = [line for line in lines if not line.startswith("floor by place:")]
-        lines.append("floor by place: " + ", ".join(
-            f"{labels[key]} {'at most ' if value <= low else ''}{value / 1000:.3f} V" for key, value in floor.floors.items()))
+        by_place = "floor by place: " + ", ".join(
+            f"{labels[key]} {'at most ' if value <= low else ''}{value / 1000:.3f} V" for key, value in floor.floors.items())
+        lines = [by_place if line.startswith("floor by place:") else line for line in lines]
     for line in [plan.engine_line, f"netlist: {drv.netlist}", f"vret.spice names the run {committed.run}",
                  f"hold butterflies from {low} mV to {high} mV, {len(outcomes)} runs"] + lines:
         out(line)
