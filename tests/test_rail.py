@@ -41,6 +41,11 @@ def test_a_vret_off_its_floor_is_wrong(floor_mv, vret_mv, message):
     assert any(message in line for line in rail.judge_vret(floor_mv, vret_mv))
 
 
+def test_a_vret_just_60_mv_above_the_floor_is_not_too_high():
+    assert not any("more than 60 mV above" in line for line in rail.judge_vret(430, 490))
+    assert any("more than 60 mV above" in line for line in rail.judge_vret(430, 491))
+
+
 def test_the_committed_vret_file_reads_and_names_an_extracted_own_run():
     committed = rail.read_vret(ROOT / rail.VRET_FILE)
     assert rail.judge_vret(committed.floor_mv, committed.vret_mv) == []
@@ -52,6 +57,7 @@ def test_the_committed_vret_file_reads_and_names_an_extracted_own_run():
 @pytest.mark.parametrize("text, message", [
     (vret_text(vret="0.35a"), "is not a number"),
     (vret_text(floor="0.3005"), "whole number of millivolts"),
+    (vret_text(floor="0.30001"), "whole number of millivolts"),
     (vret_text(floor="-0.300"), "whole number of millivolts"),
     (vret_text().replace(".param vret=0.350\n", ""), "no vret"),
     (vret_text().replace("* run:", "* ran:"), "no run"),
