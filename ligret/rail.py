@@ -191,12 +191,15 @@ def auto(project: Path, request: Request, out=print) -> int:
     floor_mv = report["floor_mv"]
     vret = VretFile(identifier, shlex.join(command), floor_mv, vret_of(floor_mv))
     place = floor.get("place") or "unknown"
-    p_at_floor = floor["p"][place][str(floor_mv)]
+    try:
+        p_at_floor, target = float(floor["p"][place][str(floor_mv)]), float(floor["target"])
+    except (KeyError, TypeError, ValueError):
+        raise BadInput(f"runs/{identifier}: garbled drv report, no p(v) at its floor {floor_mv} mV at {place}") from None
     path = project / VRET_FILE
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(vret, place, p_at_floor, floor["target"]))
+    path.write_text(render(vret, place, p_at_floor, target))
     for line in (f"drv run: runs/{identifier}/",
-                 f"floor: {floor_mv / 1000:.3f} V, set by {place}, p(v) {p_at_floor:.3g} against {floor['target']:.3g}",
+                 f"floor: {floor_mv / 1000:.3f} V, set by {place}, p(v) {p_at_floor:.3g} against {target:.3g}",
                  f"vret: {vret.vret_mv / 1000:.3f} V (floor + {RAIL_ERROR_ALLOWANCE_MV} mV rail-error allowance + "
                  f"{NOISE_MARGIN_MV} mV noise margin, rounded up to {STEP_MV} mV)",
                  f"wrote {VRET_FILE}",

@@ -159,6 +159,7 @@ def test_auto_writes_vret_from_the_drv_run(tmp_path):
     (lambda folder: (folder / "results.json").unlink(), "no drv run at"),
     (lambda folder: (folder / "results.json").write_text("{\"floor\": "), "garbled drv report"),
     (lambda folder: (folder / "results.json").write_text("{\"floor\": {}}"), "garbled drv report"),
+    (lambda folder: drv_run(folder.parent.parent, floor_v=0.44), "no p(v) at its floor 440 mV at sf@-40"),
 ])
 def test_auto_fails_on_a_missing_or_garbled_drv_run_and_writes_nothing(tmp_path, change, message):
     project = project_copy(tmp_path)
