@@ -168,13 +168,44 @@ def check_figures(bench: Bench, figures: dict) -> None:
 
 
 # SUBSTITUTION
+# CACE hands a condition to the deck in the base unit of its datasheet unit, so
+# 50 of a condition in mV reaches the deck as 0.05. The own runner converts the
+# same way, with CACE's arithmetic, so that both engines write the same deck.
+PREFIXES = {"T": 1e12, "G": 1e9, "MEG": 1e6, "meg": 1e6, "M": 1e6, "k": 1e3, "K": 1e3, "m": 1e-3, "u": 1e-6,
+            "\u00b5": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+BASE_UNIT = re.compile("[Vv]|[Aa]|[Ss]|[Ff]|\u03a9|[Oo]hms?|[Hh]z|[Ww]|\u00b0?[CcKk]")
+
+
+def deck_value(value, unit: str | None) -> str:
+    """VALUE of a condition in UNIT as CACE writes it into the deck."""
+    text = str(value)
+    if not unit or BASE_UNIT.fullmatch(unit):
+        return text
+    for prefix, scale in PREFIXES.items():
+        if unit.startswith(prefix) and BASE_UNIT.fullmatch(unit[len(prefix):]):
+            try:
+                number = int(text)
+            except ValueError:
+                try:
+                    number = float(text)
+                except ValueError:
+                    raise EngineError(f"condition value {text!r} in {unit} is not a number") from None
+            return str(number * scale)
+    raise EngineError(f"condition unit {unit!r}: no unit that the own runner converts as CACE does")
+
+
 def conditions_of(job: Job, datasheet: Datasheet, bench: Bench, folder: Path, dut: Path, index: int) -> dict:
     pdk_root = os.environ.get("PDK_ROOT", "")
-    typical = {name: str(condition["typical"]) for name, condition in datasheet.conditions.items()
+
+    def unit(name):
+        condition = datasheet.conditions.get(name)
+        return condition.get("unit") if isinstance(condition, dict) else None
+
+    typical = {name: deck_value(condition["typical"], unit(name)) for name, condition in datasheet.conditions.items()
                if isinstance(condition, dict) and "typical" in condition}
     return {
         **typical,
-        **{name: str(value) for name, value in job.extra},
+        **{name: deck_value(value, unit(name)) for name, value in job.extra},
         "corner": job.section,
         "vdd": f"{job.vdd:g}",
         "temperature": f"{job.temperature:g}",

@@ -157,8 +157,8 @@ def test_the_supply_loop_keeps_the_mismatch_draw(tmp_path):
         f".lib {library} sf_mm\n.option seed=3\n.temp 27\n.param vdd=1.8\n"
         f".include {ROOT / 'blocks' / 'cell6t' / 'netlist' / 'cell6t.spice'}\n")
     deck = DECK.read_text().replace("**** begin user architecture code", header + "**** begin user architecture code")
-    assert ".param hold_from=50\n" in deck
-    for name, text in (("whole", deck), ("short", deck.replace(".param hold_from=50\n", ".param hold_from=790\n"))):
+    assert ".param hold_from=0.05\n" in deck
+    for name, text in (("whole", deck), ("short", deck.replace(".param hold_from=0.05\n", ".param hold_from=0.79\n"))):
         folder = tmp_path / name
         folder.mkdir()
         (folder / "hold.sp").write_text(text)

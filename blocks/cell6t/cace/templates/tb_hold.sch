@@ -49,9 +49,10 @@ C {lab_pin.sym} 600 -150 0 1 {name=p16 sig_type=std_logic lab=xdut.q}
 C {res.sym} 840 -200 0 0 {name=rforceqb value=1e15 m=1}
 C {lab_pin.sym} 840 -150 0 1 {name=p19 sig_type=std_logic lab=xdut.qb}
 C {code_shown.sym} 0 0 0 0 {name=commands only_toplevel=false value=".option gmin=1e-15
-* The supplies of the butterflies in mV. The cace block overrides them.
-.param hold_from=50
-.param hold_to=800
+* The first and last supply of the butterflies in V, as CACE hands over a
+* condition given in mV. The cace block overrides them.
+.param hold_from=0.05
+.param hold_to=0.8
 .csparam hold_from=\{hold_from\}
 .csparam hold_to=\{hold_to\}
 
@@ -65,8 +66,9 @@ set wr_vecnames
 * alter, without a reset, so every curve comes from the same mismatch draw. The
 * sweep step is the supply over 200, which resolves a lobe of a few mV near the
 * DRV. A supply's curves do not depend on the range around it.
-let first = hold_from
-let last = hold_to
+* The files are named in whole mV, so the loop counts in mV.
+let first = nint(hold_from * 1000)
+let last = nint(hold_to * 1000)
 set millivolts = \\"$&first\\"
 set last = \\"$&last\\"
 while $millivolts le $last
@@ -98,7 +100,7 @@ C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tclev
 .option seed=CACE\{seed\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
-* The supplies of the butterflies in mV, after the commands block's range.
+* The first and last supply of the butterflies, in V.
 .param hold_from=CACE\{hold_from\}
 .param hold_to=CACE\{hold_to\}
 .include CACE\{DUT_path\}
