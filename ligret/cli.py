@@ -120,24 +120,7 @@ def build_parser() -> Parser:
                        help="workers, one ngspice or Magic each (default and most: the cores this process may use)")
     retention = commands.add_parser("drv", help="Monte Carlo DRV per corner, p(v) and the floor",
                                     description=DRV_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
-    retention.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
-    retention.add_argument("--corners", default=",".join(drv.CORNERS), metavar="LIST",
-                           help=f"corners at 27 C, comma-separated (default {','.join(drv.CORNERS)})")
-    retention.add_argument("--temps", default=drv.TEMPERATURE_PLACES, metavar="LIST",
-                           help=f"further places of the floor as CORNER@TEMP, or none (default {drv.TEMPERATURE_PLACES})")
-    retention.add_argument("--mc", type=int, default=40, metavar="N", help="mismatch samples per place (default 40)")
-    retention.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the sample set (default 1)")
-    retention.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"),
-                           help="the cell's netlist (extracted: build/BLOCK/BLOCK.ext.spice from make extract)")
-    retention.add_argument("--cells", type=int, default=drv.DEFAULT_CELLS, metavar="N",
-                           help=f"cells on the rail, for the floor's target (default {drv.DEFAULT_CELLS})")
-    retention.add_argument("--interval", action="store_true",
-                           help="also run the transient DRV of a few samples at the worst corner against the standby interval")
-    retention.add_argument("--tails", action="store_true",
-                           help="print the counted tails beside the Gaussian ones (for make mc-long)")
-    retention.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
-    retention.add_argument("--jobs", type=int, default=0, metavar="N",
-                           help="workers, one ngspice each (default and most: the cores this process may use)")
+    drv.add_arguments(retention)
     coding = commands.add_parser("ecc", help="power per useful bit with and without a Hamming code",
                                  description=ECC_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     coding.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
@@ -164,16 +147,6 @@ def build_parser() -> Parser:
     return parser
 
 
-def drv_request(arguments) -> drv.Request:
-    temps = () if arguments.temps.strip().lower() == "none" else drv.parse_places(arguments.temps)
-    corners = tuple(item.strip() for item in arguments.corners.split(",") if item.strip())
-    if not corners:
-        raise bench.BadInput("--corners: name at least one corner")
-    return drv.Request(arguments.block, corners, temps, arguments.mc, arguments.seed, arguments.netlist,
-                       arguments.engine, arguments.jobs or bench.pool.cores(), arguments.cells,
-                       arguments.interval, arguments.tails)
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = build_parser()
     arguments = parser.parse_args(argv)
@@ -186,7 +159,7 @@ def main(argv: list[str] | None = None) -> int:
                 arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
             return bench.run(project, request)
         if arguments.command == "drv":
-            return drv.run(project, drv_request(arguments))
+            return drv.run(project, drv.request_of(arguments))
         if arguments.command == "ecc":
             request = ecc.Request(arguments.block, arguments.code, arguments.vmin, arguments.vmax, arguments.cells,
                                   arguments.drv, arguments.jobs or bench.pool.cores())

@@ -1,8 +1,9 @@
+import argparse
 import math
 import os
 import re
 import shutil
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ligret import bench as benches
@@ -61,6 +62,58 @@ def parse_places(text: str) -> tuple[str, ...]:
         if not re.fullmatch(r"[a-z]+@-?\d+(\.\d+)?", item):
             raise BadInput(f"--temps {text}: give CORNER@TEMP items, as {TEMPERATURE_PLACES}")
     return items
+
+
+# COMMAND LINE
+def add_arguments(parser: argparse.ArgumentParser) -> None:
+    """The arguments of ligret drv, for the command line and for a recorded command."""
+    parser.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (cell6t)")
+    parser.add_argument("--corners", default=",".join(CORNERS), metavar="LIST",
+                        help=f"corners at 27 C, comma-separated (default {','.join(CORNERS)})")
+    parser.add_argument("--temps", default=TEMPERATURE_PLACES, metavar="LIST",
+                        help=f"further places of the floor as CORNER@TEMP, or none (default {TEMPERATURE_PLACES})")
+    parser.add_argument("--mc", type=int, default=40, metavar="N", help="mismatch samples per place (default 40)")
+    parser.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the sample set (default 1)")
+    parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"),
+                        help="the cell's netlist (extracted: build/BLOCK/BLOCK.ext.spice from make extract)")
+    parser.add_argument("--cells", type=int, default=DEFAULT_CELLS, metavar="N",
+                        help=f"cells on the rail, for the floor's target (default {DEFAULT_CELLS})")
+    parser.add_argument("--interval", action="store_true",
+                        help="also run the transient DRV of a few samples at the worst corner against the standby interval")
+    parser.add_argument("--tails", action="store_true",
+                        help="print the counted tails beside the Gaussian ones (for make mc-long)")
+    parser.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")
+    parser.add_argument("--jobs", type=int, default=0, metavar="N",
+                        help="workers, one ngspice each (default and most: the cores this process may use)")
+
+
+def request_of(arguments: argparse.Namespace) -> Request:
+    temps = () if arguments.temps.strip().lower() == "none" else parse_places(arguments.temps)
+    corners = tuple(item.strip() for item in arguments.corners.split(",") if item.strip())
+    if not corners:
+        raise BadInput("--corners: name at least one corner")
+    return Request(arguments.block, corners, temps, arguments.mc, arguments.seed, arguments.netlist,
+                   arguments.engine, arguments.jobs or pool.cores(), arguments.cells,
+                   arguments.interval, arguments.tails)
+
+
+class _CommandParser(argparse.ArgumentParser):
+    def error(self, message):
+        raise BadInput(message)
+
+
+def parse_command(words: list[str], workers: int) -> Request:
+    """The request of a recorded ligret drv command, run on WORKERS workers."""
+    command = " ".join(words)
+    if words[:2] != ["ligret", "drv"]:
+        raise BadInput(f"the command {command!r} is no ligret drv command")
+    parser = _CommandParser(prog="ligret drv", add_help=False)
+    add_arguments(parser)
+    try:
+        request = request_of(parser.parse_args(words[2:]))
+    except BadInput as error:
+        raise BadInput(f"the command {command!r} does not parse ({error})") from None
+    return replace(request, workers=workers, interval=False, tails=False)
 
 
 def places_of(request: Request, known) -> tuple[list[Place], list[Place]]:

@@ -368,15 +368,16 @@ def run(project: Path, request: Request, out=print) -> int:
         raise _bad(f"--cells {request.cells}: at least one cell")
     if request.workers < 1:
         raise _bad(f"--jobs {request.workers}: at least one worker")
-    identifier = request.drv_run
+    identifier, command = request.drv_run, None
     if identifier is None:
         try:
-            identifier = rail.read_vret(project / rail.VRET_FILE).run
+            committed = rail.read_vret(project / rail.VRET_FILE, rail.VRET_FILE)
         except rail.BadInput as error:
             raise _bad(f"no --drv run given, and {error}") from None
+        identifier, command = committed.run, committed.command
     identifier = identifier.removeprefix("runs/").rstrip("/")
-    report = rail.read_drv_run(project / "runs" / identifier)
-    drv_request = rail.drv_request(rail.command_of(report), request.workers)
+    report = rail.read_drv_run(project, identifier, command)
+    drv_request = retention.parse_command(rail.command_of(report), request.workers)
     if drv_request.block != request.block:
         raise _bad(f"runs/{identifier} is a drv run of {drv_request.block}, not of {request.block}")
     plan = retention.prepare(project, drv_request)

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import json
 import math
 import re
@@ -81,10 +79,14 @@ def render(vret: VretFile, floor_place: str, p_at_floor: float, target: float) -
     ])
 
 
-def read_vret(path: Path) -> VretFile:
-    """The run, command, floor and Vret that vret.spice holds, or BadInput naming what is wrong."""
+def read_vret(path: Path, shown: Path | None = None) -> VretFile:
+    """The run, command, floor and Vret that vret.spice holds, or BadInput naming what is wrong.
+
+    Messages name the file as SHOWN, its path in the project, where given.
+    """
+    name = shown or path
     if not path.is_file():
-        raise BadInput(f"{path}: not found; ligret rail {RAIL_BLOCK} --vret auto writes it")
+        raise BadInput(f"{name}: not found; ligret rail {RAIL_BLOCK} --vret auto writes it")
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         comment = re.fullmatch(r"\*\s*(run|command):\s*(\S.*)", line.strip())
@@ -93,15 +95,15 @@ def read_vret(path: Path) -> VretFile:
             key, value = (comment or parameter).groups()
             key = key.lower()
             if key in found:
-                raise BadInput(f"{path}:{number}: a second {key}")
+                raise BadInput(f"{name}:{number}: a second {key}")
             found[key] = value
         elif line.strip() and not line.startswith("*"):
-            raise BadInput(f"{path}:{number}: not a line of vret.spice: {line.strip()}")
+            raise BadInput(f"{name}:{number}: not a line of vret.spice: {line.strip()}")
     missing = [key for key in ("run", "command", "vret_floor", "vret") if key not in found]
     if missing:
-        raise BadInput(f"{path}: no {', '.join(missing)}")
-    return VretFile(found["run"], found["command"], whole_millivolts(found["vret_floor"], f"{path}: vret_floor"),
-                    whole_millivolts(found["vret"], f"{path}: vret"))
+        raise BadInput(f"{name}: no {', '.join(missing)}")
+    return VretFile(found["run"], found["command"], whole_millivolts(found["vret_floor"], f"{name}: vret_floor"),
+                    whole_millivolts(found["vret"], f"{name}: vret"))
 
 
 def judge_vret(floor_mv: int, vret_mv: int) -> list[str]:
@@ -116,23 +118,6 @@ def judge_vret(floor_mv: int, vret_mv: int) -> list[str]:
 
 
 # THE DRV RUN
-def drv_request(words: list[str], workers: int) -> retention.Request:
-    from ligret import cli
-
-    if words[:2] != ["ligret", "drv"]:
-        raise BadInput(f"the command {' '.join(words)!r} is no ligret drv command")
-    said = io.StringIO()
-    try:
-        with contextlib.redirect_stderr(said):
-            arguments = cli.build_parser().parse_args(words[1:])
-    except SystemExit:
-        reason = said.getvalue().strip().splitlines()[-1:] or ["no reason given"]
-        raise BadInput(f"the command {' '.join(words)!r} does not parse ({reason[0]})") from None
-    request = cli.drv_request(arguments)
-    return retention.Request(request.block, request.corners, request.temperature_places, request.mc, request.seed,
-                             request.netlist, request.engine, workers, request.cells)
-
-
 def default_drv_command() -> list[str]:
     return ["ligret", "drv", CELL_BLOCK, *DEFAULT_DRV]
 
@@ -152,24 +137,29 @@ def command_of(report: dict) -> list[str]:
             "--engine", engine, "--cells", str(report["cells"])]
 
 
-def read_drv_run(folder: Path) -> dict:
-    path = folder / "results.json"
+def read_drv_run(project: Path, identifier: str, command: str | None = None) -> dict:
+    """The report of the drv run runs/IDENTIFIER. COMMAND, when given, is the command that makes it."""
+    shown = f"runs/{identifier}/results.json"
+    path = project / shown
     if not path.is_file():
-        raise BadInput(f"no drv run at {folder}: ligret drv writes runs/RUNID/results.json")
+        if command:
+            raise BadInput(f"no drv run {shown}: make it with {command}, or name another drv run with --drv RUNID")
+        raise BadInput(f"no drv run {shown}: ligret drv writes runs/RUNID/results.json, and --drv RUNID names "
+                       f"the run")
     try:
         report = json.loads(path.read_text())
         floor = report["floor"]
-        floor_mv = whole_millivolts(str(floor["floor_v"]), f"{path}: floor_v")
+        floor_mv = whole_millivolts(str(floor["floor_v"]), f"{shown}: floor_v")
         for key in ("mc", "seed", "cells", "netlist", "engine", "corners"):
             report[key]
     except (ValueError, KeyError, TypeError) as error:
-        raise BadInput(f"{path}: garbled drv report ({type(error).__name__}: {error})") from None
+        raise BadInput(f"{shown}: garbled drv report ({type(error).__name__}: {error})") from None
     report["floor_mv"] = floor_mv
     return report
 
 
 def run_id_of(project: Path, command: list[str]) -> str:
-    request = drv_request(command, 1)
+    request = retention.parse_command(command, 1)
     plan = retention.prepare(project, request)
     return retention.run_id(request, plan)
 
@@ -177,10 +167,10 @@ def run_id_of(project: Path, command: list[str]) -> str:
 # --VRET AUTO
 def auto(project: Path, request: Request, out=print) -> int:
     if request.drv_run:
-        identifier = request.drv_run.removeprefix("runs/").rstrip("/")
+        identifier, command = request.drv_run.removeprefix("runs/").rstrip("/"), None
     else:
-        identifier = run_id_of(project, default_drv_command())
-    report = read_drv_run(project / "runs" / identifier)
+        identifier, command = run_id_of(project, default_drv_command()), shlex.join(default_drv_command())
+    report = read_drv_run(project, identifier, command)
     if report["netlist"] != "extracted" or not str(report["engine"]).startswith("own"):
         raise BadInput(f"runs/{identifier}: Vret needs a drv run on the extracted cell through the own engine, "
                        f"which CI can repeat; this one ran {report['netlist']} through {report['engine']}")
@@ -213,12 +203,12 @@ def check(project: Path, request: Request, out=print) -> int:
     """Recompute the floor that vret.spice names and compare whole millivolts; 0 when both agree."""
     started = time.monotonic()
     path = project / VRET_FILE
-    committed = read_vret(path)
-    drv = drv_request(shlex.split(committed.command), request.workers)
+    committed = read_vret(path, VRET_FILE)
+    drv = retention.parse_command(shlex.split(committed.command), request.workers)
     plan = retention.prepare(project, drv)
     identifier = retention.run_id(drv, plan)
     if identifier != committed.run:
-        raise BadInput(f"{path}: its command makes the run {identifier}, not the {committed.run} it names")
+        raise BadInput(f"{VRET_FILE}: its command makes the run {identifier}, not the {committed.run} it names")
     low, high = committed.floor_mv - WINDOW_MV, committed.floor_mv + WINDOW_MV
     scratch = project / "build" / "runs" / f"vret-check-{identifier}"
     if scratch.exists():

@@ -134,3 +134,83 @@ def test_the_tail_check_sets_the_gaussian_bound_alone_beside_the_count():
     assert drv.counted_loss(samples, 300) == pytest.approx(0.1)
     same = [{300: Lobes(0.0, 0.0)} for _ in range(3)]
     assert drv.gaussian_loss(same, 300) is None and drv.counted_loss(same, 300) == 2.0
+
+
+# BOTH ENGINES
+TABLE_HEAD = "corner       samples"
+
+
+def table_and_floor(stdout):
+    """The per-corner rows as numbers, and the floor lines, of a drv report."""
+    lines = stdout.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(TABLE_HEAD)))
+    rows = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) != 10 or words[2] != "C":
+            break
+        rows[" ".join(words[:3])] = [float(word) for word in words[3:]]
+    floors = [line for line in lines if line.startswith(("floor: ", "floor by place: "))]
+    return rows, floors
+
+
+@pytest.fixture(scope="module")
+def sf_through_both(tmp_path_factory):
+    # Four samples, the fewest at which the 95% bound lets some supply up to 0.8 V meet 1.5e-8 at sf.
+    from test_cli import cace_or_fail
+    cace_or_fail()
+    project = project_copy(tmp_path_factory.mktemp("drv-both"))
+    results = {}
+    for name in ("cace", "own"):
+        results[name] = subprocess.run([str(LIGRET), "drv", "cell6t", "--corners", "sf", "--temps", "none", "--mc",
+                                        "4", "--seed", "7", "--engine", name, "--jobs", "2"], cwd=project,
+                                       capture_output=True, text=True, timeout=900)
+    return results
+
+
+def test_drv_through_cace_and_the_own_engine_prints_the_same_table_and_floor(sf_through_both):
+    for name, result in sf_through_both.items():
+        assert result.returncode == 0, name + "\n" + result.stdout + result.stderr
+    assert sf_through_both["cace"].stdout.splitlines()[0].startswith("engine: cace ")
+    cace, own = (table_and_floor(sf_through_both[name].stdout) for name in ("cace", "own"))
+    assert list(cace[0]) == list(own[0]) == ["sf 27 C"]
+    # samples, mean, sigma, mean + 3 sigma, largest, states at the bottom, failed
+    for got, expected in zip(cace[0]["sf 27 C"], own[0]["sf 27 C"]):
+        assert abs(got - expected) <= 1e-3
+    assert cace[0]["sf 27 C"][0] == 4 and cace[0]["sf 27 C"][-1] == 0
+    assert len(cace[1]) == 2 and cace[1] == own[1]
+    assert cace[1][-1].startswith("floor: 0.") and cace[1][-1].endswith(" V for 65536 cells, set by sf 27 C")
+
+
+# RECORDED COMMANDS
+def test_a_recorded_command_gives_its_request_on_the_given_workers():
+    words = ["ligret", "drv", "cell6t", "--corners", "tt,sf", "--temps", "sf@-40", "--mc", "5", "--seed", "7",
+             "--netlist", "extracted", "--engine", "own", "--cells", "256", "--jobs", "6"]
+    request = drv.parse_command(words, 3)
+    assert request == drv.Request("cell6t", ("tt", "sf"), ("sf@-40",), 5, 7, "extracted", "own", 3, 256)
+    defaults = drv.parse_command(["ligret", "drv", "cell6t"], 1)
+    assert (defaults.corners, defaults.temperature_places, defaults.mc, defaults.seed, defaults.netlist,
+            defaults.engine, defaults.cells) == (drv.CORNERS, tuple(drv.TEMPERATURE_PLACES.split(",")), 40, 1,
+                                                 "schematic", None, drv.DEFAULT_CELLS)
+
+
+@pytest.mark.parametrize("words, message", [
+    (["ligret", "bench", "cell6t", "hold"], "is no ligret drv command"),
+    (["drv", "cell6t"], "is no ligret drv command"),
+    (["ligret", "drv", "cell6t", "--mc", "five"], "does not parse (argument --mc: invalid int value: 'five')"),
+    (["ligret", "drv"], "does not parse (the following arguments are required: BLOCK)"),
+    (["ligret", "drv", "cell6t", "--help"], "does not parse (unrecognized arguments: --help)"),
+    (["ligret", "drv", "cell6t", "--corners", ","], "does not parse (--corners: name at least one corner)"),
+    (["ligret", "drv", "cell6t", "--temps", "sf@cold"], "does not parse (--temps sf@cold: give CORNER@TEMP"),
+])
+def test_a_garbled_recorded_command_fails_in_one_line(words, message):
+    with pytest.raises(drv.BadInput) as raised:
+        drv.parse_command(words, 1)
+    assert message in str(raised.value) and "\n" not in str(raised.value)
+
+
+def test_no_module_imports_the_command_line():
+    result = subprocess.run([sys.executable, "-c", "import sys, ligret.rail, ligret.ecc, ligret.drv, ligret.size, "
+                             "ligret.bench; print('ligret.cli' in sys.modules)"], capture_output=True, text=True,
+                            timeout=60)
+    assert result.stdout == "False\n", result.stderr

@@ -156,7 +156,8 @@ def test_auto_writes_vret_from_the_drv_run(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda folder: (folder / "results.json").unlink(), "no drv run at"),
+    (lambda folder: (folder / "results.json").unlink(), f"no drv run runs/{DEFAULT_RUN}/results.json: make it with "
+                                                       f"{shlex.join(rail.default_drv_command())}, or name"),
     (lambda folder: (folder / "results.json").write_text("{\"floor\": "), "garbled drv report"),
     (lambda folder: (folder / "results.json").write_text("{\"floor\": {}}"), "garbled drv report"),
     (lambda folder: drv_run(folder.parent.parent, floor_v=0.44), "no p(v) at its floor 440 mV at sf@-40"),
