@@ -7,8 +7,9 @@ import numpy as np
 CONFIDENCE = 0.95
 CELLS = 65536
 BANK_LOSS = 1e-3
-# Nodes of the chi-square integral in the noncentral t. Against 20001 nodes
-# they move the bound by less than 1e-9 of itself.
+# Nodes of the chi-square integral in the noncentral t. At 3 and 39 degrees
+# of freedom the bound lies within 1e-12 of itself of a 30-digit quadrature;
+# with one degree and a large t it does not (ligret:stats-one-degree).
 CHI_NODES = 801
 
 

@@ -1,5 +1,6 @@
 import math
 
+import mpmath as mp
 import numpy as np
 import pytest
 
@@ -152,6 +153,84 @@ def test_the_bound_covers_the_true_tail_in_95_percent_of_sample_sets():
     ratio = draws.mean(axis=1) / draws.std(axis=1, ddof=1)
     covered = np.mean(ratio <= low)
     assert covered == pytest.approx(0.95, abs=0.003)
+
+
+# THE BOUND AGAINST A QUADRATURE IN 30 DIGITS
+# A second calculation of the noncentral t apart from ligret.stats: mpmath
+# integrates Phi(t s / sqrt(nu) - delta) over the density of the chi variable
+# s = sqrt(V) itself (not over ln V, as ligret.stats does), in 30 significant
+# digits, and solves for delta by its own root finder.
+def mp_noncentral_t_cdf(t, degrees, delta):
+    with mp.workdps(30):
+        nu = mp.mpf(degrees)
+        norm = mp.power(2, nu / 2 - 1) * mp.gamma(nu / 2)
+        peak = mp.sqrt(nu - 1)
+
+        def integrand(s):
+            return s ** (nu - 1) * mp.exp(-s * s / 2) / norm * mp.ncdf(mp.mpf(t) * s / mp.sqrt(nu) - delta)
+
+        return mp.quad(integrand, [0, peak / 2 + mp.mpf(0.5), peak + 1, peak + 4, peak + 10, mp.inf])
+
+
+def mp_tail_bound(t, count, confidence):
+    with mp.workdps(30):
+        delta = mp.findroot(lambda d: mp_noncentral_t_cdf(t, count - 1, d) - confidence, (t - 8, t + 8),
+                            solver="anderson", tol=mp.mpf(10) ** -25)
+        return float(mp.ncdf(-delta / mp.sqrt(count)))
+
+
+def test_the_second_calculation_against_a_closed_form_at_one_degree_of_freedom():
+    # With one degree of freedom and t = 0, P(T <= 0) = P(Z + delta <= 0) = Phi(-delta).
+    assert float(mp_noncentral_t_cdf(0.0, 1, 1.3)) == pytest.approx(0.5 * math.erfc(1.3 / math.sqrt(2)),
+                                                                    rel=1e-15, abs=0)
+    # The central t with 3 degrees of freedom: P(T <= 1) = 1/2 + (atan(x) + x / (1 + x^2)) / pi, x = 1 / sqrt(3).
+    x = 1 / math.sqrt(3)
+    assert float(mp_noncentral_t_cdf(1.0, 3, 0.0)) == pytest.approx(
+        0.5 + (math.atan(x) + x / (1 + x * x)) / math.pi, rel=1e-15, abs=0)
+
+
+@pytest.mark.parametrize("degrees", [1, 3, 39])
+@pytest.mark.parametrize("t", [-1.0, 3.0, 10.0])
+@pytest.mark.parametrize("shift", [-2.0, 1.0])
+def test_the_noncentral_t_matches_the_quadrature(degrees, t, shift):
+    delta = t + shift
+    assert stats.noncentral_t_cdf(t, degrees, delta) == pytest.approx(float(mp_noncentral_t_cdf(t, degrees, delta)),
+                                                                      rel=1e-10, abs=0)
+
+
+# The product's confidence at its sample counts (4 and 40, the --mc of the
+# tests and of the default run), a bound near the target, and two at other
+# confidences.
+@pytest.mark.parametrize("ratio, count, confidence", [
+    (5.0, 4, 0.95), (5.5, 40, 0.95), (7.5, 40, 0.95), (0.2, 40, 0.95), (1.5, 2, 0.95), (5.5, 40, 0.5),
+    (3.0, 40, 0.999),
+])
+def test_the_bound_matches_the_quadrature(ratio, count, confidence):
+    samples = exact_samples(ratio, 1.0, count=count)
+    t = math.sqrt(count) * ratio
+    expected = mp_tail_bound(t, count, confidence)
+    assert stats.tail_bound(samples, confidence) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss ligret:stats-one-degree: at one degree of freedom and t = 35 the "
+                                       "801 nodes over ln V do not resolve the step of Phi; the bound at confidence "
+                                       "0.5 is 1.2e-4 of itself off")
+def test_the_bound_at_one_degree_of_freedom_and_a_large_t():
+    t = 35.0
+    samples = exact_samples(t / math.sqrt(2), 1.0, count=2)
+    assert stats.tail_bound(samples, 0.5) == pytest.approx(mp_tail_bound(t, 2, 0.5), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("confidence", [1.0, 1 + 1e-9, 1.5, 0.0, -1e-9, -0.5])
+def test_a_confidence_outside_0_to_1_fails(confidence):
+    samples = exact_samples(0.050, 0.010)
+    with pytest.raises(stats.StatsError, match=r"confidence .*: a probability between 0 and 1"):
+        stats.tail_bound(samples, confidence)
+    with pytest.raises(stats.StatsError, match=r"confidence .*: a probability between 0 and 1"):
+        stats.state_probability(samples, confidence)
+    # Just inside, it runs.
+    assert 0 < stats.tail_bound(samples, 1 - 1e-9) < 1
+    assert 0 < stats.tail_bound(samples, 1e-9) < 1
 
 
 # P(V) OF LOST STATES
