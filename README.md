@@ -44,6 +44,11 @@ the rows of the specification on them, and the engine line. Two engines run the 
   xschem, substitutes the conditions, expands the kit's `.lib` section into its `.include` lines (faster to
   load, and said in the report) and runs `ngspice -b` with one thread.
 
+Both engines hand a condition with a unit to the deck in its base unit, as CACE does. The hold bench's
+`hold_from` and `hold_to` are in mV in the datasheet and reach the deck in V, so the deck steps in whole
+millivolts from `nint(1000 * hold_from)`. `tests/test_both_engines.py` runs every bench of the datasheet
+through both engines.
+
 Runs go to one folder a worker under `build/runs/`, at most one worker a core (`--jobs`). The report goes
 to `runs/RUNID/` (`results.csv`, whose first line names the engine, `results.json` and `report.txt`), written
 to a new folder and renamed when complete; RUNID comes from the command, block, bench, corners, engine,
@@ -81,6 +86,8 @@ engine, and prints per place the supply that minimises the power per useful bit 
 Hamming code and at the fundamental limit, its minimum and the saving against no coding at the floor. P(v)
 is 1.8 V times the whole current per cell, the rail-draw budget of 1.5 pA per cell included, and the
 paper's form, v times the cell current, is printed beside it. doc/ecc.md gives the study for our cell.
+When the drv run is missing, the command exits 2 and names the command that makes it (the one that
+`blocks/stbyrail/vret.spice` records) and `--drv RUNID`.
 
 `ligret rail stbyrail --vret auto` writes `blocks/stbyrail/vret.spice` from the floor of a drv run on the
 extracted cell through the own engine (`--drv RUNID`, by default the run of the command that `ligret rail
