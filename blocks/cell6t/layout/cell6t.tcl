@@ -290,6 +290,10 @@ mark QB li [expr {$width - $strip_right}] $node_row [expr {$width - $strip_left}
 property FIXED_BBOX "0 0 [expr {$width / 5}] [expr {$height / 5}]"
 puts "cell6t: pitch [expr {$width / 1000.0}] um x [expr {$height / 1000.0}] um"
 
+# The array's script sets cell6t_draw_only, since it writes the GDS and runs
+# the full DRC on the whole array.
+if {[info exists cell6t_draw_only]} { return }
+
 select clear
 gds write cell6t
 
