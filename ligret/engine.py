@@ -425,6 +425,11 @@ class CaceEngine:
             shutil.copytree(sheet.folder(key), root / paths[key])
         if "scripts" in paths and sheet.folder("scripts").is_dir():
             shutil.copytree(sheet.folder("scripts"), root / paths["scripts"])
+        # A block of other blocks (the array) finds their symbols and schematics
+        # through its xschemrc, in the folders beside its own.
+        for sibling in sorted(sheet.root.parent.glob("*/xschem")):
+            if sibling.parent != sheet.root:
+                shutil.copytree(sibling, folder / sibling.parent.name / "xschem")
         # Benches that need Vret include it from the rail's folder beside the block.
         vret = sheet.root.parent / "stbyrail" / "vret.spice"
         if vret.is_file():

@@ -1,8 +1,10 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
+from ligret import pattern as array_pattern
 from ligret.curves import CurveError, butterfly_lobes, ncurve_figures, read_hold, read_sweep
 
 BIASES = ("read", "hold")
@@ -75,7 +77,39 @@ def hold(rundir: Path) -> list[tuple[str, float]]:
             ("hold_snm_top_v", lobes[supplies[-1]].snm)]
 
 
-COMMANDS = {"snm": snm, "ncurve": ncurve, "hold": hold}
+PATTERN_HELP = """\
+Read the waves that the pattern bench writes in RUNDIR (pattern_tran.dat, the bit
+lines of the transient, and pattern_dc0.dat and pattern_dc1.dat, the storage nodes
+at the DC point at Vret after each pass's standby) and print bit_errors,
+bits_checked, and the least read split and least storage-node split at Vret in
+the stored sense (read_split_min_mv, hold_split_min_mv). A bit reads right when
+the split of its bit lines at the strobe is at least 100 mV in the stored sense. Each cell whose nodes split by less than half of
+Vret in the stored sense at a DC point counts as one more error. The wrong bits go
+to standard error. RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
+
+
+def pattern(rundir: Path) -> list[tuple[str, float]]:
+    if not rundir.is_dir():
+        raise CurveError(f"{rundir}: run folder not found")
+    try:
+        errors, checked, wrong, read_least = array_pattern.read_errors(rundir / "pattern_tran.dat")
+        hold_least = math.inf
+        for passage in range(array_pattern.PASSES):
+            count, lost, least = array_pattern.dc_errors(rundir / f"pattern_dc{passage}.dat", passage)
+            errors += count
+            wrong += lost
+            hold_least = min(hold_least, least)
+    except array_pattern.PatternError as error:
+        raise CurveError(str(error)) from None
+    for line in wrong:
+        print(f"pattern: {line}", file=sys.stderr)
+    # The least splits are analog figures beside the counts, which show what
+    # mismatch does to the margins when every count stays at zero.
+    return [("bit_errors", errors), ("bits_checked", checked), ("read_split_min_mv", read_least * 1000),
+            ("hold_split_min_mv", hold_least * 1000)]
+
+
+COMMANDS = {"snm": snm, "ncurve": ncurve, "hold": hold, "pattern": pattern}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -89,6 +123,9 @@ def main(argv: list[str] | None = None) -> int:
     hold_parser = commands.add_parser("hold", help="hold lobes against supply from the hold butterflies",
                                       description=HOLD_HELP)
     hold_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
+    pattern_parser = commands.add_parser("pattern", help="bit errors of the array's pattern and retention test",
+                                         description=PATTERN_HELP)
+    pattern_parser.add_argument("rundir", nargs="?", type=Path, metavar="RUNDIR")
     arguments = parser.parse_args(argv)
 
     rundir = arguments.rundir or Path(os.environ.get("SIGNOFF_DIR") or ".")

@@ -11,7 +11,10 @@ from test_cli import cace_or_fail
 
 ROOT = Path(__file__).resolve().parent.parent
 SHEET = datasheet.parse(ROOT / "blocks" / "cell6t" / "cace" / "cell6t.yaml", "cell6t")
-SIMULATED = [name for name, bench in SHEET.benches.items() if bench.tool == "ngspice"]
+ARRAY = datasheet.parse(ROOT / "blocks" / "array16x16" / "cace" / "array16x16.yaml", "array16x16")
+SHEETS = {"cell6t": SHEET, "array16x16": ARRAY}
+SIMULATED = [(block, name) for block, sheet in SHEETS.items()
+             for name, bench in sheet.benches.items() if bench.tool == "ngspice"]
 # One mismatch sample of seed 7 at sf, so that a seed or corner handed over
 # wrongly by one engine shows as well as a condition in the wrong unit.
 JOB = engine.Job(1, "sf", 1.8, 27.0, 1, engine.ngspice_seed(7, 1))
@@ -53,11 +56,11 @@ def test_the_own_engine_hands_the_hold_window_over_in_volts(tmp_path):
 
 
 # EVERY BENCH THROUGH BOTH ENGINES
-def run_once(kind, bench, folder):
+def run_once(kind, sheet, bench, folder):
     if kind == "own":
-        runner = engine.OwnEngine(SHEET, bench, "test")
+        runner = engine.OwnEngine(sheet, bench, "test")
     else:
-        runner = engine.CaceEngine(SHEET, bench, engine.cace_status()[0])
+        runner = engine.CaceEngine(sheet, bench, engine.cace_status()[0])
     runner.prepare(folder)
     [outcome] = runner.run_chunk([JOB], folder, lambda: None)
     return outcome
@@ -68,22 +71,23 @@ def through_both(tmp_path_factory):
     """A function that runs one bench through both engines at once, each bench once for the module."""
     done = {}
 
-    def run(name):
-        if name not in done:
+    def run(name, block="cell6t"):
+        if (block, name) not in done:
             cace_or_fail()
-            bench = SHEET.bench(name)
-            folder = tmp_path_factory.mktemp(f"engines-{name}")
+            sheet = SHEETS[block]
+            bench = sheet.bench(name)
+            folder = tmp_path_factory.mktemp(f"engines-{block}-{name}")
             with ThreadPoolExecutor(2) as workers:
-                found = {kind: workers.submit(run_once, kind, bench, folder / kind) for kind in ("own", "cace")}
-                done[name] = bench, {kind: future.result() for kind, future in found.items()}
-        return done[name]
+                found = {kind: workers.submit(run_once, kind, sheet, bench, folder / kind) for kind in ("own", "cace")}
+                done[(block, name)] = bench, {kind: future.result() for kind, future in found.items()}
+        return done[(block, name)]
 
     return run
 
 
-@pytest.mark.parametrize("name", SIMULATED)
-def test_each_bench_gives_the_same_figures_through_both_engines(through_both, name):
-    bench, outcomes = through_both(name)
+@pytest.mark.parametrize("block, name", SIMULATED)
+def test_each_bench_gives_the_same_figures_through_both_engines(through_both, block, name):
+    bench, outcomes = through_both(name, block)
     for kind, outcome in outcomes.items():
         assert outcome.error is None, f"{name} through {kind}: {outcome.error}"
         assert sorted(outcome.figures) == sorted(bench.figures), kind
@@ -107,3 +111,4 @@ def test_the_hold_bench_gives_the_same_curves_through_both_engines(through_both)
 def test_no_bench_of_the_datasheet_runs_outside_ngspice_but_the_area():
     assert {name: bench.tool for name, bench in SHEET.benches.items() if bench.tool != "ngspice"} == {
         "area": "magic_area"}
+    assert [name for name, bench in ARRAY.benches.items() if bench.tool != "ngspice"] == []
