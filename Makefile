@@ -15,11 +15,11 @@ CELL := blocks/cell6t
 ARRAY := blocks/array16x16
 ARRAY_VIEWS := build/views/array16x16
 
-.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t pytest pending xschem-home bench performance mc-long
+.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t signoff-array16x16 pytest pending xschem-home bench performance mc-long
 
-all: setup views layout bench signoff-cell6t pending
+all: setup views layout bench signoff-cell6t signoff-array16x16 pending
 
-test: setup views layout pytest vret-check signoff-cell6t pending
+test: setup views layout pytest vret-check signoff-cell6t signoff-array16x16 pending
 
 # COMMITTED VIEWS
 # The rules build the netlist and decks under build/views, and signoff's
@@ -185,6 +185,12 @@ signoff-cell6t: views layout venv
 	@start=$$(date +%s); \
 	signoff run signoff/cell6t.toml; status=$$?; \
 	echo "cell6t signoff time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+signoff-array16x16: views layout venv
+	@start=$$(date +%s); \
+	signoff run signoff/array16x16.toml; status=$$?; \
+	echo "array16x16 signoff time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 pending:
