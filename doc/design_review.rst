@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan had one review round before design work (R1 to R10) and a second round after the cell was signed
-off (R11 to R15), both recorded in *Design review of the LIGRET plan*. We keep one row per finding here with
+The plan had one review round before design work (R1 to R10), a second round after the cell was signed
+off (R11 to R15) and a third before the array and the rail (R16 to R23), all recorded in *Design review of
+the LIGRET plan*. We keep one row per finding here with
 the test or run that covers it. A row whose cover belongs to a part not built
 yet says so, and ``signoff/pending`` holds that part.
 
@@ -47,7 +48,9 @@ yet says so, and ``signoff/pending`` holds that part.
      - The array test without mismatch passes at any Vret above the nominal DRV.
      - breaks a binding row
      - The array test with mismatch is a binding row, at ss, sf and fs since R11.
-     - Not built yet (pending ``array16x16``, ``array16x16:faults``).
+     - The row ``pattern_mismatch`` of ``signoff/array16x16.toml`` runs three fixed seeds at ss, sf and fs on
+       the extracted array in CI (doc/array16x16.md gives the run). The planted fault with Vret at the sf
+       mean static DRV, which shows the row can fail, is not built (pending ``ligret:array-vret-fault``).
    * - R5
      - A ladder unit halved lifts the rail without failing any row.
      - breaks CI
@@ -73,7 +76,10 @@ yet says so, and ``signoff/pending`` holds that part.
      - The pattern test tests each cell in one state only.
      - breaks a binding row
      - A second pass with every word complemented.
-     - Not built yet (pending ``array16x16``).
+     - ``ligret/pattern.py`` writes the complement in the second pass, and
+       ``test_the_words_are_the_specifications_pattern`` and
+       ``test_each_write_drives_its_word_onto_the_bit_lines_under_its_word_line`` in ``tests/test_pattern.py``
+       read both passes' data back from the sources of the bench.
    * - R10
      - CI never reruns the floor, so a resized cell keeps a stale Vret.
      - breaks a binding row
@@ -98,10 +104,12 @@ yet says so, and ``signoff/pending`` holds that part.
      - After each standby the array bench solves one DC point at Vret and counts every cell split by less
        than half of Vret as a bit error. The mismatch row runs at ss, sf and fs. The cell's own DRV rows
        now take each state's larger of static and transient DRV.
-     - The locked array limits with the mismatch row at ss, sf and fs are copied into ``signoff/``. The
-       array, its bench and the fault with Vret at the sf mean static DRV are not built yet (pending
-       ``array16x16``, ``array16x16:faults``). For the cell, ``test_drv_state_takes_the_larger_of_static_and_transient``
-       in ``tests/test_benches.py`` and the drv rows of ``signoff/cell6t.toml``.
+     - The pattern bench solves a DC point at Vret after each pass's standby, and the cases of
+       ``tests/test_pattern.py`` hold a split just above and just below half of Vret. The open-node fault is
+       caught by this DC count alone (doc/array16x16.md). The fault with Vret at the sf mean static DRV is not
+       built (pending ``ligret:array-vret-fault``). For the cell,
+       ``test_drv_state_takes_the_larger_of_static_and_transient`` in ``tests/test_benches.py`` and the drv
+       rows of ``signoff/cell6t.toml``.
    * - R12
      - ``vret.spice`` and CI's check came from different Monte Carlo draws, so a two-sided check of the floor
        fails about three landings in four.
@@ -136,6 +144,70 @@ yet says so, and ``signoff/pending`` holds that part.
        and 1.1 times the target, the worst corner in both orders, garbled input, and a count over 100,000
        synthetic sample sets in which the bound covered the true tail in 95.06%. CI's recomputation is not
        built (pending ``ligret:vret``).
+
+.. list-table:: Third round (R16 to R23)
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R16
+     - Under a layout fault signoff keeps only net names labelled in the array's top cell, so the DC count's
+       probes of the 512 storage nodes void the run, and a voided run is no catch.
+     - breaks CI
+     - The storage nodes are labelled in the array's top cell, and the open-node fault fails through a figure.
+     - ``blocks/array16x16/layout/array16x16.tcl`` labels each node ``xrRcC_Q`` and ``xrRcC_QB`` in the top
+       cell. The ``array_open_node`` fault of ``signoff/array16x16.toml`` fails ``pattern_tt`` with 1 bit
+       error from the DC count (doc/array16x16.md).
+   * - R17
+     - A ladder tapped from VDD gives a rail proportional to VDD, 0.432 V at 1.62 V against a 0.430 V floor.
+     - breaks a binding row
+     - The ladder divides a node that does not follow VDD, and own rows hold the band at -40 C and 125 C
+       with VDD at 1.62 V and 1.98 V.
+     - Not built yet (pending ``stbyrail``).
+   * - R18
+     - At 1.62 V and -40 C the bank leaks only 29 to 46 nA, so a rail that draws its whole 98 nA budget costs
+       more than it saves.
+     - breaks a command
+     - The budget stays the ceiling for P(v), the rail's design target is at most 25 nA, and a stretch row
+       prints the standby ratio at the 1.62 V crossings.
+     - Not built yet (pending ``stbyrail``, ``ligret:rail``).
+   * - R19
+     - Fourteen row runs of the array plus fourteen for faults that repeat whole rows take 39 to 46 minutes
+       on 2 cores against the array's 25.
+     - breaks CI
+     - Each fault fails an own row at one place, and the bench spends few time points per cycle.
+     - The open-node fault fails the own row ``pattern_tt`` (one run). The bench moves each bit line's driver
+       once a cycle, holds the word line 1.5 ns to write and 1 ns to read, uses KLU, and drives the bit lines
+       through a conductance that follows the drive's ramp, which needs fewer time points than a switch.
+       CI prints the array's sign-off time (doc/array16x16.md gives the run).
+   * - R20
+     - After active mode the rail falls into its band only through the bank's leakage, which takes up to
+       1.1 s at -40 C.
+     - breaks a binding row
+     - The floor side of the band holds over the whole sequence, the upper side from the first entry.
+     - Not built yet (pending ``stbyrail``).
+   * - R21
+     - The extracted array as the rail's load makes the rail's runs take hours at -40 C.
+     - breaks CI
+     - The bank is one extracted cell mirrored 65,535 times, and the array-loaded run is made once outside
+       CI and compared at one point.
+     - Not built yet (pending ``stbyrail``).
+   * - R22
+     - In standby the bit lines carry 11 to 79% of a cell's current at 0.48 V, so a mirror of the VDD pin
+       alone is up to 5 times too light.
+     - breaks a binding row
+     - The load cell's bit lines are tied to the rail and the mirror copies the sum of its VDD, BL and BLB
+       currents.
+     - Not built yet (pending ``stbyrail``).
+   * - R23
+     - A ladder dividing a node near Vret hides the halved upper leg inside the band.
+     - breaks CI
+     - Both ladder faults land at least 30 mV outside the band.
+     - Not built yet (pending ``stbyrail:faults``).
 
 Second review
 -------------

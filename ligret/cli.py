@@ -92,7 +92,8 @@ def build_parser() -> Parser:
     run = commands.add_parser("bench", help="run one datasheet parameter and print its figures",
                               description=BENCH_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     run.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK")
-    run.add_argument("bench", metavar="BENCH", help="parameter of the datasheet (snm, wm, leak, drv for cell6t)")
+    run.add_argument("bench", metavar="BENCH",
+                     help="parameter of the datasheet (snm, wm, leak, drv for cell6t; pattern for array16x16)")
     run.add_argument("--corner", nargs="+", default=[], metavar="C",
                      help="corners to run (default: the datasheet's corners)")
     run.add_argument("--engine", choices=("cace", "own"), help="force an engine (default: cace when it imports)")

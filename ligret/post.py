@@ -83,9 +83,10 @@ lines of the transient, and pattern_dc0.dat and pattern_dc1.dat, the storage nod
 at the DC point at Vret after each pass's standby) and print bit_errors,
 bits_checked, and the least read split and least storage-node split at Vret in
 the stored sense (read_split_min_mv, hold_split_min_mv). A bit reads right when
-the split of its bit lines at the strobe is at least 100 mV in the stored sense. Each cell whose nodes split by less than half of
-Vret in the stored sense at a DC point counts as one more error. The wrong bits go
-to standard error. RUNDIR defaults to $SIGNOFF_DIR, then to the current folder."""
+the split of its bit lines at the strobe is at least 100 mV in the stored sense.
+Each cell whose nodes split by less than half of Vret in the stored sense at a DC
+point counts as one more error. The wrong bits go to standard error. RUNDIR
+defaults to $SIGNOFF_DIR, then to the current folder."""
 
 
 def pattern(rundir: Path) -> list[tuple[str, float]]:

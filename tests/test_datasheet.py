@@ -141,3 +141,9 @@ def test_a_row_on_a_figure_the_bench_does_not_give_fails(tmp_path):
 def test_a_datasheet_of_another_block_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="names the block 'cell6t', not 'array16x16'"):
         datasheet.parse(SHEET, "array16x16")
+
+
+def test_the_array_datasheet_rows_are_the_locked_rows():
+    sheet = datasheet.parse(ROOT / "blocks" / "array16x16" / "cace" / "array16x16.yaml", "array16x16")
+    assert set(sheet.benches) == {"pattern"}
+    assert differences(sheet, (ROOT / "signoff" / "array16x16.limits.toml").read_text()) == []

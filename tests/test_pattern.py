@@ -86,7 +86,8 @@ def test_each_read_releases_precharged_bit_lines_under_one_word_line(sources):
 
 def test_the_supply_and_bit_lines_sit_at_vret_through_each_standby(sources):
     for start, _ in PLAN.standbys:
-        for ns in (start + pattern.RAMP, start + pattern.RAMP + pattern.STANDBY / 2, start + pattern.RAMP + pattern.STANDBY):
+        down = start + pattern.RAMP
+        for ns in (down, down + pattern.STANDBY / 2, down + pattern.STANDBY):
             assert pwl_at(sources["vvdd"], ns) == pytest.approx(VRET)
             assert pwl_at(sources["vbl3"], ns) == pytest.approx(VRET)
             assert pwl_at(sources["vwl3"], ns) == 0
