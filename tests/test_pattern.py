@@ -37,7 +37,7 @@ def test_the_schedule_reads_every_word_four_times_and_writes_it_twice():
 
 
 # STIMULUS
-# A hand-written PWL reader, with vdd and vret put in, checks the sources at
+# A PWL reader of this test's own, with vdd and vret put in, checks the sources at
 # the middle of each write and read pulse and in each standby.
 def pwl_at(text, ns):
     words = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
