@@ -33,3 +33,11 @@ def test_the_netlist_holds_each_cell_once_on_its_row_and_column():
     assert not re.search(r"\bm\s*=", body)
     # The cell's own subcircuit follows, so that LVS and the benches see no black box.
     assert re.search(r"^\.subckt cell6t BL BLB WL VDD VSS", text, re.MULTILINE)
+
+
+def test_no_committed_view_names_a_folder_of_this_checkout():
+    views = [NETLIST, *sorted((ROOT / "blocks").glob("*/benches/*.sp")), *sorted((ROOT / "blocks").glob("*/netlist/*.spice"))]
+    for view in views:
+        text = view.read_text()
+        assert "** sch_path" not in text and "** sym_path" not in text, view
+        assert str(ROOT) not in text, view
