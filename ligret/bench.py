@@ -28,6 +28,8 @@ class Request:
     vdd: float | None
     temperature: float | None
     workers: int
+    # NAME=VALUE settings of the datasheet's other conditions.
+    at: tuple[str, ...] = ()
 
 
 def unit_of(figure: str) -> str:
@@ -40,7 +42,35 @@ def unit_of(figure: str) -> str:
 def run_id(request: Request, engine_name: str, vdd: float, temperature: float) -> str:
     samples = "nominal" if request.mc is None else f"mc{request.mc}-seed{request.seed}"
     return "-".join(["bench", request.block, request.bench, "+".join(request.corners), engine_name, samples,
-                     f"{vdd:g}v", f"{temperature:g}c"])
+                     f"{vdd:g}v", f"{temperature:g}c", *request.at])
+
+
+# The conditions that have options of their own.
+OWN_OPTIONS = {"corner": "--corner", "vdd": "--vdd", "temperature": "--temp", "seed": "--seed"}
+
+
+def conditions_at(sheet, settings) -> tuple[tuple[str, str], ...]:
+    """The NAME=VALUE settings of --at as (name, value) pairs, or BadInput."""
+    pairs = []
+    for setting in settings:
+        name, equals, value = setting.partition("=")
+        if not equals or not name or not value:
+            raise BadInput(f"--at {setting}: give NAME=VALUE")
+        if name in OWN_OPTIONS:
+            raise BadInput(f"--at {setting}: set {name} with {OWN_OPTIONS[name]}")
+        if name not in sheet.conditions:
+            known = ", ".join(sorted(set(sheet.conditions) - set(OWN_OPTIONS))) or "none"
+            raise BadInput(f"--at {setting}: {sheet.block} has no condition {name} (others: {known})")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BadInput(f"--at {setting}: {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise BadInput(f"--at {setting}: {value!r} is not a finite number")
+        if name in dict(pairs):
+            raise BadInput(f"--at {setting}: {name} is set twice")
+        pairs.append((name, value))
+    return tuple(pairs)
 
 
 def statistics(values: list[float]) -> dict:
@@ -126,8 +156,9 @@ def prepare(project: Path, request: Request):
                        f"{', '.join(bench.corners)}")
     vdd = request.vdd if request.vdd is not None else _typical(sheet, "vdd")
     temperature = request.temperature if request.temperature is not None else _typical(sheet, "temperature")
+    extra = conditions_at(sheet, request.at)
     chosen = choose_engine(sheet, bench, request.engine)
-    jobs = engines.make_jobs(corners, vdd, temperature, request.mc, request.seed)
+    jobs = engines.make_jobs(corners, vdd, temperature, request.mc, request.seed, extra)
     return sheet, bench, chosen, jobs, tuple(corners), vdd, temperature
 
 
@@ -141,7 +172,7 @@ def _typical(sheet, name: str) -> float:
 def run(project: Path, request: Request, out=print) -> int:
     sheet, bench, chosen, jobs, corners, vdd, temperature = prepare(project, request)
     request = Request(request.block, request.bench, corners, request.engine, request.mc, request.seed,
-                      request.vdd, request.temperature, request.workers)
+                      request.vdd, request.temperature, request.workers, request.at)
     identifier = run_id(request, chosen.name, vdd, temperature)
     scratch = project / "build" / "runs" / identifier
     if scratch.exists():
@@ -158,6 +189,8 @@ def run(project: Path, request: Request, out=print) -> int:
 def summarise(sheet, bench, chosen, outcomes, request: Request, identifier: str):
     lines = [chosen.line]
     lines += [f"models: {note}" for note in chosen.notes]
+    if request.at:
+        lines.append(f"conditions: {', '.join(request.at)}")
     sampled = request.mc is not None
     summary, verdicts = {}, []
     places = []
@@ -216,6 +249,7 @@ def summarise(sheet, bench, chosen, outcomes, request: Request, identifier: str)
         "corners": list(request.corners),
         "mc": request.mc,
         "seed": request.seed if sampled else None,
+        "at": dict(item.split("=", 1) for item in request.at),
         "runs": len(outcomes),
         "failed": len(failed),
         "summary": summary,

@@ -101,6 +101,9 @@ def build_parser() -> Parser:
     run.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the sample set (default 1)")
     run.add_argument("--vdd", type=float, metavar="V", help="supply (default: the datasheet's typical)")
     run.add_argument("--temp", type=float, metavar="C", help="temperature in C (default: the datasheet's typical)")
+    run.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                     help="another condition of the datasheet, a number in its unit (standby_supply=250 runs "
+                          "the array's standby at 250 mV); repeat for more")
     run.add_argument("--jobs", type=int, default=0, metavar="N",
                      help="workers, one ngspice each (default and most: the cores this process may use)")
     sweep = commands.add_parser("size", help="sweep the cell's sizes over a grid and corners",
@@ -157,7 +160,8 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "bench":
             request = bench.Request(
                 arguments.block, arguments.bench, tuple(arguments.corner), arguments.engine, arguments.mc,
-                arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores())
+                arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores(),
+                tuple(arguments.at))
             return bench.run(project, request)
         if arguments.command == "drv":
             return drv.run(project, drv.request_of(arguments))

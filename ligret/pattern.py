@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +27,10 @@ SETTLE = 1000.0
 PASS_GAP = 10.0
 
 SPLIT_MIN_V = 0.100
+# A storage node of a DC point at Vret further than this outside 0 V to Vret
+# shows an operating point that is not at Vret, such as ngspice's transient
+# fallback from the sources' values at time 0 after a failed op.
+DC_RANGE_V = 0.050
 
 
 class PatternError(ValueError):
@@ -159,7 +163,7 @@ def stimulus() -> dict[str, str]:
         else:
             # The bit lines follow the supply down and up, as the hold bench biases them.
             for track in [supply, *lines.values()]:
-                track.move(start, "vret", RAMP)
+                track.move(start, "vstandby", RAMP)
                 track.move(start + RAMP + STANDBY, "vdd", RAMP)
         previous = kind
     sources = {"vvdd": _pwl(supply.points), "vdrive": _pwl(drive.points)}
@@ -207,9 +211,27 @@ def _column(names: list[str], data: np.ndarray, name: str, path: Path) -> np.nda
     raise PatternError(f"{path}: no {name}")
 
 
-def read_errors(path: Path) -> tuple[int, int, list[str], float]:
-    """Wrong bits, compared bits, a line per wrong bit and the least split in the
-    stored sense in volts, from the bit lines of the transient."""
+@dataclass
+class Count:
+    """Wrong bits of one part of the bench, a line for each, the cells they lie
+    in (row, column) and the least split in the stored sense in volts."""
+
+    errors: int = 0
+    checked: int = 0
+    wrong: list = field(default_factory=list)
+    cells: set = field(default_factory=set)
+    least: float = math.inf
+
+    def add(self, other: "Count") -> None:
+        self.errors += other.errors
+        self.checked += other.checked
+        self.wrong += other.wrong
+        self.cells |= other.cells
+        self.least = min(self.least, other.least)
+
+
+def read_errors(path: Path) -> Count:
+    """The reads through the bit lines of the transient."""
     names, data = read_wave(path)
     time = data[:, 0] * 1e9
     if np.any(np.diff(time) < 0):
@@ -218,25 +240,26 @@ def read_errors(path: Path) -> tuple[int, int, list[str], float]:
     if time[0] > plan.reads[0].strobe_ns or time[-1] < plan.reads[-1].strobe_ns:
         raise PatternError(f"{path}: the transient spans {time[0]:g} to {time[-1]:g} ns, the reads "
                            f"{plan.reads[0].strobe_ns:g} to {plan.reads[-1].strobe_ns:g} ns")
-    errors, wrong, least = 0, [], math.inf
+    count = Count(checked=len(plan.reads) * COLUMNS)
     strobes = np.array([read.strobe_ns for read in plan.reads])
     for column in range(COLUMNS):
         split = (np.interp(strobes, time, _column(names, data, f"bl{column}", path))
                  - np.interp(strobes, time, _column(names, data, f"blb{column}", path)))
         for read, value in zip(plan.reads, split):
             sense = 1 if bit(read.expected, column) else -1
-            least = min(least, sense * value)
+            count.least = min(count.least, float(sense * value))
             if sense * value < SPLIT_MIN_V:
-                errors += 1
+                count.errors += 1
+                count.cells.add((read.row, column))
                 phase = "after standby" if read.after_standby else "before standby"
-                wrong.append(f"pass {read.passage + 1} word {read.row} bit {column} {phase}: split {value:.3f} V")
-    return errors, len(plan.reads) * COLUMNS, wrong, float(least)
+                count.wrong.append(f"pass {read.passage + 1} word {read.row} bit {column} {phase}: split {value:.3f} V")
+    return count
 
 
-def dc_errors(path: Path, passage: int) -> tuple[int, list[str], float]:
-    """Cells whose nodes split by less than half of Vret in the stored sense at
-    the DC point at Vret, a line for each, and the least split in the stored
-    sense in volts."""
+def dc_errors(path: Path, passage: int) -> Count:
+    """The cells whose nodes split by less than half of Vret in the stored sense
+    at the DC point at Vret after PASSAGE's standby. It compares no bit of its
+    own, so its count adds nothing to the bits checked."""
     names, data = read_wave(path)
     if len(data) != 1:
         raise PatternError(f"{path}: {len(data)} rows, one operating point expected")
@@ -244,7 +267,11 @@ def dc_errors(path: Path, passage: int) -> tuple[int, list[str], float]:
     if "vret_v" not in values or not 0 < values["vret_v"] < 1.8:
         raise PatternError(f"{path}: no Vret between 0 and 1.8 V")
     vret = values["vret_v"]
-    errors, wrong, least = 0, [], math.inf
+    nodes = [value for name, value in values.items() if name.startswith(("q_", "qb_"))]
+    if nodes and not -DC_RANGE_V <= min(nodes) <= max(nodes) <= vret + DC_RANGE_V:
+        raise PatternError(f"{path}: storage nodes from {min(nodes):.3f} to {max(nodes):.3f} V, outside 0 to "
+                           f"Vret {vret:.3f} V by more than {DC_RANGE_V * 1000:.0f} mV: the DC point is not at Vret")
+    count = Count()
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xr{row}c{column}"
@@ -252,11 +279,12 @@ def dc_errors(path: Path, passage: int) -> tuple[int, list[str], float]:
                 raise PatternError(f"{path}: no q_{cell} or qb_{cell}")
             split = values[f"q_{cell}"] - values[f"qb_{cell}"]
             sense = 1 if stored_bit(row, column, passage) else -1
-            least = min(least, sense * split)
+            count.least = min(count.least, float(sense * split))
             if sense * split < vret / 2:
-                errors += 1
-                wrong.append(f"pass {passage + 1} {cell} at Vret: split {split:.3f} V")
-    return errors, wrong, float(least)
+                count.errors += 1
+                count.cells.add((row, column))
+                count.wrong.append(f"pass {passage + 1} {cell} at Vret: split {split:.3f} V")
+    return count
 
 
 # TESTBENCH
@@ -291,10 +319,10 @@ def commands() -> str:
     ]
     for row, column, cell in _cells():
         stored = stored_bit(row, column, 0)
-        lines.append(f".nodeset v(xdut.{cell}.q)={{vret*abs({stored}-pass)}} "
-                     f"v(xdut.{cell}.qb)={{vret*abs({1 - stored}-pass)}}")
+        lines.append(f".nodeset v(xdut.{cell}.q)={{vstandby*abs({stored}-pass)}} "
+                     f"v(xdut.{cell}.qb)={{vstandby*abs({1 - stored}-pass)}}")
     lines += [
-        ".csparam vret={vret}",
+        ".csparam vstandby={vstandby}",
         "",
         ".control",
         "* PATTERN",
@@ -312,7 +340,7 @@ def commands() -> str:
         "  reset",
         "  save all",
         "  op",
-        "  let vret_v = vret",
+        "  let vret_v = vstandby",
     ]
     for _, _, cell in _cells():
         lines.append(f"  let q_{cell} = v(xdut.{cell}.q)")
@@ -335,13 +363,13 @@ def testbench() -> str:
         items.append(f"C {{lab_pin.sym}} 2880 {20 * index} 0 0 {{name=p_{port.lower()} sig_type=std_logic "
                      f"lab={nets[port]}}}")
     # Sources, a column each, with dc values at the standby levels of the DC points.
-    standby = {"vvdd": "\\{vret\\}", "vdrive": "1"}
+    standby = {"vvdd": "\\{vstandby\\}", "vdrive": "1"}
     for index, (name, pwl) in enumerate(sources.items()):
         x = 200 * (index % 10)
         y = 300 * (index // 10)
         node = name[1:]
         if name.startswith("vbl"):
-            level, node = "\\{vret\\}", f"{node}_drive"
+            level, node = "\\{vstandby\\}", f"{node}_drive"
         else:
             level = standby.get(name, "0")
         items.append(f"C {{vsource.sym}} {x} {y} 0 0 {{name={name} value=\"dc {level} {_escape(pwl)}\" "
@@ -367,7 +395,8 @@ def testbench() -> str:
                  'spice_ignore="tcleval([expr ![info exists ::signoff_deck]])" value="* VRET UNDER SIGNOFF\n'
                  '* Only the decks of make decks hold this block. signoff runs each deck in a\n'
                  '* folder of its own and gives the project\'s root as $ROOT.\n'
-                 '.include $ROOT/blocks/stbyrail/vret.spice"}')
+                 '.include $ROOT/blocks/stbyrail/vret.spice\n'
+                 '.param vstandby=\\{vret\\}"}')
     items.append('C {code_shown.sym} 4000 -800 0 0 {name=cace only_toplevel=false '
                  'spice_ignore="tcleval([info exists ::signoff_deck])" value="* CACE AND OWN RUNNER\n'
                  '* signoff supplies the models, seed, temperature, supply and array itself,\n'
@@ -379,6 +408,8 @@ def testbench() -> str:
                  '.include CACE\\{DUT_path\\}\n'
                  '* The datasheet\'s root is blocks/array16x16, and Vret\'s file is in the folder beside it.\n'
                  '.include CACE\\{root\\}/../stbyrail/vret.spice\n'
+                 '* The standby supply is Vret, or the condition standby_supply where it is above 0.\n'
+                 '.param vstandby=\\{CACE\\{standby_supply\\} > 0 ? CACE\\{standby_supply\\} : vret\\}\n'
                  '* The waves go to the run folder, CACE\\{simpath\\}, where the pattern script reads them.\n'
                  '.control\n'
                  'echo > CACE\\{filename\\}_CACE\\{N\\}.data\n'

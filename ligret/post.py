@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -81,8 +80,10 @@ PATTERN_HELP = """\
 Read the waves that the pattern bench writes in RUNDIR (pattern_tran.dat, the bit
 lines of the transient, and pattern_dc0.dat and pattern_dc1.dat, the storage nodes
 at the DC point at Vret after each pass's standby) and print bit_errors,
-bits_checked, and the least read split and least storage-node split at Vret in
-the stored sense (read_split_min_mv, hold_split_min_mv). A bit reads right when
+bits_checked, the errors of the reads and of the DC points apart (read_errors,
+dc_errors), the cells with any error (cells_lost), and the least read split and
+least storage-node split at Vret in the stored sense (read_split_min_mv,
+hold_split_min_mv). A bit reads right when
 the split of its bit lines at the strobe is at least 100 mV in the stored sense.
 Each cell whose nodes split by less than half of Vret in the stored sense at a DC
 point counts as one more error. The wrong bits go to standard error. RUNDIR
@@ -90,27 +91,37 @@ defaults to $SIGNOFF_DIR, then to the current folder."""
 
 
 def pattern(rundir: Path) -> list[tuple[str, float]]:
+    """The figures alone, for CACE's script and the own engine, which run it in their own process."""
+    return pattern_count(rundir)[0]
+
+
+def pattern_command(rundir: Path) -> list[tuple[str, float]]:
+    figures, wrong = pattern_count(rundir)
+    for line in wrong:
+        print(f"pattern: {line}", file=sys.stderr)
+    return figures
+
+
+def pattern_count(rundir: Path) -> tuple[list[tuple[str, float]], list[str]]:
     if not rundir.is_dir():
         raise CurveError(f"{rundir}: run folder not found")
     try:
-        errors, checked, wrong, read_least = array_pattern.read_errors(rundir / "pattern_tran.dat")
-        hold_least = math.inf
+        reads = array_pattern.read_errors(rundir / "pattern_tran.dat")
+        points = array_pattern.Count()
         for passage in range(array_pattern.PASSES):
-            count, lost, least = array_pattern.dc_errors(rundir / f"pattern_dc{passage}.dat", passage)
-            errors += count
-            wrong += lost
-            hold_least = min(hold_least, least)
+            points.add(array_pattern.dc_errors(rundir / f"pattern_dc{passage}.dat", passage))
     except array_pattern.PatternError as error:
         raise CurveError(str(error)) from None
-    for line in wrong:
-        print(f"pattern: {line}", file=sys.stderr)
     # The least splits are analog figures beside the counts, which show what
     # mismatch does to the margins when every count stays at zero.
-    return [("bit_errors", errors), ("bits_checked", checked), ("read_split_min_mv", read_least * 1000),
-            ("hold_split_min_mv", hold_least * 1000)]
+    figures = [("bit_errors", reads.errors + points.errors), ("bits_checked", reads.checked),
+               ("read_errors", reads.errors), ("dc_errors", points.errors),
+               ("cells_lost", len(reads.cells | points.cells)),
+               ("read_split_min_mv", reads.least * 1000), ("hold_split_min_mv", points.least * 1000)]
+    return figures, reads.wrong + points.wrong
 
 
-COMMANDS = {"snm": snm, "ncurve": ncurve, "hold": hold, "pattern": pattern}
+COMMANDS = {"snm": snm, "ncurve": ncurve, "hold": hold, "pattern": pattern_command}
 
 
 def main(argv: list[str] | None = None) -> int:

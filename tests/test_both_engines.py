@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+import yaml
 
 from ligret import datasheet, engine
 from ligret.curves import read_hold
@@ -112,3 +113,18 @@ def test_no_bench_of_the_datasheet_runs_outside_ngspice_but_the_area():
     assert {name: bench.tool for name, bench in SHEET.benches.items() if bench.tool != "ngspice"} == {
         "area": "magic_area"}
     assert [name for name, bench in ARRAY.benches.items() if bench.tool != "ngspice"] == []
+
+
+# A CONDITION SET WITH --at
+def test_a_standby_supply_set_with_at_reaches_both_engines(tmp_path):
+    bench = ARRAY.bench("pattern")
+    job = engine.Job(1, "sf", 1.8, 27.0, 1, 1, (("standby_supply", "250"),))
+    conditions = engine.conditions_of(job, ARRAY, bench, tmp_path, tmp_path / "array16x16.spice", 0)
+    assert conditions["standby_supply"] == "0.25"
+    default = engine.Job(1, "sf", 1.8, 27.0, 1, 1)
+    assert engine.conditions_of(default, ARRAY, bench, tmp_path, tmp_path / "a.spice", 0)["standby_supply"] == "0.0"
+    staged = engine.CaceEngine(ARRAY, bench, "test").stage(tmp_path / "cace", [job])
+    assert yaml.safe_load(staged.read_text())["default_conditions"]["standby_supply"]["typical"] == "250"
+    # The testbench takes Vret from vret.spice unless the condition is above 0.
+    text = bench.template.read_text()
+    assert r".param vstandby=\{CACE\{standby_supply\} > 0 ? CACE\{standby_supply\} : vret\}" in text

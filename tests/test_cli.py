@@ -67,6 +67,12 @@ def test_help_names_the_command_and_its_options():
     (("bench", "cell6t", "snm", "--engine", "spectre"), "invalid choice: 'spectre'"),
     (("bench", "cell6t", "drv", "--mc", "two"), "invalid int value: 'two'"),
     (("bench", "cell6t"), "required"),
+    (("bench", "cell6t", "hold", "--at", "hold_from"), "give NAME=VALUE"),
+    (("bench", "cell6t", "hold", "--at", "vdd=1.2"), "set vdd with --vdd"),
+    (("bench", "cell6t", "hold", "--at", "nokit=3"), "cell6t has no condition nokit"),
+    (("bench", "cell6t", "hold", "--at", "hold_from=fifty"), "'fifty' is not a number"),
+    (("bench", "cell6t", "hold", "--at", "hold_from=nan"), "'nan' is not a finite number"),
+    (("bench", "cell6t", "hold", "--at", "hold_from=50", "--at", "hold_from=60"), "hold_from is set twice"),
 ])
 def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, message):
     project = project_copy(tmp_path)

@@ -42,7 +42,7 @@ def test_the_schedule_reads_every_word_four_times_and_writes_it_twice():
 def pwl_at(text, ns):
     words = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
     times = [float(word) * 1e9 for word in words[0::2]]
-    levels = [{"{vdd}": VDD, "{vret}": VRET}.get(word) if word.startswith("{") else float(word)
+    levels = [{"{vdd}": VDD, "{vstandby}": VRET}.get(word) if word.startswith("{") else float(word)
               for word in words[1::2]]
     assert times == sorted(times)
     return float(np.interp(ns, times, levels))
@@ -103,7 +103,7 @@ def test_the_committed_testbench_is_the_generators():
 def test_the_deck_holds_the_nodesets_of_every_cell_and_includes_vret():
     deck = (ROOT / "blocks" / "array16x16" / "benches" / "pattern.sp").read_text()
     assert len(re.findall(r"^\.nodeset v\(xdut\.xr\d+c\d+\.q\)", deck, re.MULTILINE)) == 256
-    assert ".include $ROOT/blocks/stbyrail/vret.spice" in deck
+    assert ".include $ROOT/blocks/stbyrail/vret.spice\n.param vstandby={vret}" in deck
     assert not re.search(r"^\.param vret", deck, re.MULTILINE | re.IGNORECASE)
 
 
@@ -157,7 +157,8 @@ def figures(folder):
 
 
 def test_a_clean_run_gives_no_errors_of_1024(tmp_path):
-    assert figures(run_folder(tmp_path)) == {"bit_errors": 0, "bits_checked": 1024,
+    assert figures(run_folder(tmp_path)) == {"bit_errors": 0, "bits_checked": 1024, "read_errors": 0,
+                                             "dc_errors": 0, "cells_lost": 0,
                                              "read_split_min_mv": pytest.approx(500),
                                              "hold_split_min_mv": pytest.approx(480)}
 
@@ -200,7 +201,24 @@ def test_a_dc_split_just_past_half_of_vret_and_a_flipped_cell(tmp_path, split, e
 
 def test_a_flipped_cell_at_each_dc_point_counts_once_at_each(tmp_path):
     found = figures(run_folder(tmp_path, dc_splits=({"xr15c3": -VRET}, {"xr15c3": VRET})))
-    assert found["bit_errors"] == 2
+    assert found["bit_errors"] == 2 and found["dc_errors"] == 2 and found["read_errors"] == 0
+    assert found["cells_lost"] == 1
+
+
+def test_a_cell_wrong_in_a_read_and_at_a_dc_point_is_one_lost_cell(tmp_path):
+    # Read 1 is word 1 of pass 1, so its bit 1 lies in xr1c1; xr1c2 is another cell.
+    found = figures(run_folder(tmp_path, {(1, 1): -0.5}, ({"xr1c1": 0.0}, {"xr1c2": 0.0})))
+    assert (found["bit_errors"], found["read_errors"], found["dc_errors"], found["cells_lost"]) == (3, 1, 2, 2)
+
+
+def test_one_cell_read_wrong_in_both_passes_is_one_lost_cell(tmp_path):
+    reads = [index for index, read in enumerate(PLAN.reads) if read.row == 9 and read.after_standby]
+    splits = {}
+    for index in reads:
+        sense = 1 if pattern.bit(PLAN.reads[index].expected, 4) else -1
+        splits[(index, 4)] = -sense * 0.5
+    found = figures(run_folder(tmp_path, splits))
+    assert (found["read_errors"], found["cells_lost"]) == (2, 1)
 
 
 @pytest.mark.parametrize("first, second", [(0.40, 0.35), (0.35, 0.40)])
@@ -218,7 +236,8 @@ def test_the_count_and_the_least_split_are_the_same_figures_on_the_command_line(
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert {name: float(value) for name, value in printed.items()} == pytest.approx(
-        {"bit_errors": 2, "bits_checked": 1024, "read_split_min_mv": 50, "hold_split_min_mv": 100})
+        {"bit_errors": 2, "bits_checked": 1024, "read_errors": 1, "dc_errors": 1, "cells_lost": 2,
+         "read_split_min_mv": 50, "hold_split_min_mv": 100})
     assert "pass 1 word 1 bit 1 before standby: split 0.050 V" in result.stderr
     assert "pass 1 xr2c2 at Vret: split 0.100 V" in result.stderr
 
@@ -280,3 +299,32 @@ def test_a_garbled_dc_point_fails(tmp_path, garble, message):
     path.write_text(names + "\n" + values + "\n")
     with pytest.raises(CurveError, match=re.escape(message)):
         post_pattern(tmp_path)
+
+
+# ngspice falls back to a transient from the sources' values at time 0 when the
+# op fails, which puts nodes near 1.8 V (sf sample 1 at -40 C and 1.62 V).
+@pytest.mark.parametrize("high, low, fails", [
+    (VRET + 0.049, 0.0, False), (VRET + 0.051, 0.0, True), (VRET, -0.049, False), (VRET, -0.051, True),
+    (1.62, 0.0, True),
+])
+def test_a_dc_point_off_vret_fails(tmp_path, high, low, fails):
+    run_folder(tmp_path)
+    path = tmp_path / "pattern_dc1.dat"
+    names, values = path.read_text().splitlines()
+    values = values.split()
+    # xr15c15 holds 0 in pass 2, so QB is the high node.
+    values[names.split().index("qb_xr15c15")] = f"{high:.6f}"
+    values[names.split().index("q_xr15c15")] = f"{low:.6f}"
+    path.write_text(names + "\n" + " ".join(values) + "\n")
+    if fails:
+        with pytest.raises(CurveError, match="the DC point is not at Vret"):
+            post_pattern(tmp_path)
+    else:
+        assert figures(tmp_path)["bit_errors"] == 0
+
+
+def test_the_figures_alone_print_nothing(tmp_path, capsys):
+    # CACE's script and the own engine call this in their own process, where a
+    # line per wrong bit would flood the terminal.
+    post_pattern(run_folder(tmp_path, {(1, 1): -0.5}))
+    assert capsys.readouterr() == ("", "")

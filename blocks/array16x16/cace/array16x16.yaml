@@ -67,6 +67,11 @@ default_conditions:
     display: Seed
     description: ngspice seed of the mismatch sample
     typical: 1
+  standby_supply:
+    display: Standby supply
+    description: supply in standby; 0 takes Vret from blocks/stbyrail/vret.spice
+    unit: mV
+    typical: 0
 
 tools:
   pattern: &pattern_tool
@@ -76,7 +81,8 @@ tools:
       suffix: .data
       variables: []
       script: pattern.py
-      script_variables: [bit_errors, bits_checked, read_split_min_mv, hold_split_min_mv]
+      script_variables: [bit_errors, bits_checked, read_errors, dc_errors, cells_lost, read_split_min_mv,
+                         hold_split_min_mv]
       spiceinit_path: cace/spiceinit
 
 # One parameter a bench. The rows of the specification on that bench's
@@ -98,6 +104,18 @@ parameters:
         display: Bits compared
         minimum:
           value: 1024
+      read_errors:
+        display: Bit errors of the reads through the bit lines
+        typical:
+          value: any
+      dc_errors:
+        display: Cells lost at the DC points at Vret, one count a pass
+        typical:
+          value: any
+      cells_lost:
+        display: Cells with any error
+        typical:
+          value: any
       read_split_min_mv:
         display: Least read split in the stored sense
         unit: mV
