@@ -313,6 +313,10 @@ def commands() -> str:
     lines = [
         "* KLU solves the 1,536 devices faster than the default solver.",
         ".option klu",
+        "* A cell holds its state at Vret and -40 C on currents of a few fA, so the",
+        "* default gmin of 1 pS at every junction would leak more than the cell",
+        "* holds. The cell's benches set the same value.",
+        ".option gmin=1e-15",
         "* PASS chooses the data of the nodesets: 1 starts the transient from the",
         "* second pass's data, so that the first pass's writes flip every cell.",
         ".param pass=1",
