@@ -81,10 +81,11 @@ Read the waves that the pattern bench writes in RUNDIR (pattern_tran.dat, the bi
 lines of the transient, and pattern_dc0.dat and pattern_dc1.dat, the storage nodes
 at the DC point at Vret after each pass's standby) and print bit_errors,
 bits_checked, the errors of the reads and of the DC points apart (read_errors,
-dc_errors), the cells with any error (cells_lost), and the least read split and
-least storage-node split at Vret in the stored sense (read_split_min_mv,
-hold_split_min_mv). A bit reads right when
-the split of its bit lines at the strobe is at least 100 mV in the stored sense.
+dc_errors), the cells with any error and with a wrong read (cells_lost,
+cells_lost_read), and the least read split and least storage-node split at Vret
+in the stored sense (read_split_min_mv, hold_split_min_mv). A bit reads right
+when the split of its bit lines at the strobe is at least 100 mV in the stored
+sense.
 Each cell whose nodes split by less than half of Vret in the stored sense at a DC
 point counts as one more error. The wrong bits go to standard error. RUNDIR
 defaults to $SIGNOFF_DIR, then to the current folder."""
@@ -116,7 +117,7 @@ def pattern_count(rundir: Path) -> tuple[list[tuple[str, float]], list[str]]:
     # mismatch does to the margins when every count stays at zero.
     figures = [("bit_errors", reads.errors + points.errors), ("bits_checked", reads.checked),
                ("read_errors", reads.errors), ("dc_errors", points.errors),
-               ("cells_lost", len(reads.cells | points.cells)),
+               ("cells_lost", len(reads.cells | points.cells)), ("cells_lost_read", len(reads.cells)),
                ("read_split_min_mv", reads.least * 1000), ("hold_split_min_mv", points.least * 1000)]
     return figures, reads.wrong + points.wrong
 

@@ -158,7 +158,7 @@ def figures(folder):
 
 def test_a_clean_run_gives_no_errors_of_1024(tmp_path):
     assert figures(run_folder(tmp_path)) == {"bit_errors": 0, "bits_checked": 1024, "read_errors": 0,
-                                             "dc_errors": 0, "cells_lost": 0,
+                                             "dc_errors": 0, "cells_lost": 0, "cells_lost_read": 0,
                                              "read_split_min_mv": pytest.approx(500),
                                              "hold_split_min_mv": pytest.approx(480)}
 
@@ -202,13 +202,14 @@ def test_a_dc_split_just_past_half_of_vret_and_a_flipped_cell(tmp_path, split, e
 def test_a_flipped_cell_at_each_dc_point_counts_once_at_each(tmp_path):
     found = figures(run_folder(tmp_path, dc_splits=({"xr15c3": -VRET}, {"xr15c3": VRET})))
     assert found["bit_errors"] == 2 and found["dc_errors"] == 2 and found["read_errors"] == 0
-    assert found["cells_lost"] == 1
+    assert found["cells_lost"] == 1 and found["cells_lost_read"] == 0
 
 
 def test_a_cell_wrong_in_a_read_and_at_a_dc_point_is_one_lost_cell(tmp_path):
     # Read 1 is word 1 of pass 1, so its bit 1 lies in xr1c1; xr1c2 is another cell.
     found = figures(run_folder(tmp_path, {(1, 1): -0.5}, ({"xr1c1": 0.0}, {"xr1c2": 0.0})))
     assert (found["bit_errors"], found["read_errors"], found["dc_errors"], found["cells_lost"]) == (3, 1, 2, 2)
+    assert found["cells_lost_read"] == 1
 
 
 def test_one_cell_read_wrong_in_both_passes_is_one_lost_cell(tmp_path):
@@ -218,7 +219,7 @@ def test_one_cell_read_wrong_in_both_passes_is_one_lost_cell(tmp_path):
         sense = 1 if pattern.bit(PLAN.reads[index].expected, 4) else -1
         splits[(index, 4)] = -sense * 0.5
     found = figures(run_folder(tmp_path, splits))
-    assert (found["read_errors"], found["cells_lost"]) == (2, 1)
+    assert (found["read_errors"], found["cells_lost"], found["cells_lost_read"]) == (2, 1, 1)
 
 
 @pytest.mark.parametrize("first, second", [(0.40, 0.35), (0.35, 0.40)])
@@ -236,7 +237,7 @@ def test_the_count_and_the_least_split_are_the_same_figures_on_the_command_line(
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert {name: float(value) for name, value in printed.items()} == pytest.approx(
-        {"bit_errors": 2, "bits_checked": 1024, "read_errors": 1, "dc_errors": 1, "cells_lost": 2,
+        {"bit_errors": 2, "bits_checked": 1024, "read_errors": 1, "dc_errors": 1, "cells_lost": 2, "cells_lost_read": 1,
          "read_split_min_mv": 50, "hold_split_min_mv": 100})
     assert "pass 1 word 1 bit 1 before standby: split 0.050 V" in result.stderr
     assert "pass 1 xr2c2 at Vret: split 0.100 V" in result.stderr

@@ -81,8 +81,8 @@ tools:
       suffix: .data
       variables: []
       script: pattern.py
-      script_variables: [bit_errors, bits_checked, read_errors, dc_errors, cells_lost, read_split_min_mv,
-                         hold_split_min_mv]
+      script_variables: [bit_errors, bits_checked, read_errors, dc_errors, cells_lost, cells_lost_read,
+                         read_split_min_mv, hold_split_min_mv]
       spiceinit_path: cace/spiceinit
 
 # One parameter a bench. The rows of the specification on that bench's
@@ -114,6 +114,10 @@ parameters:
           value: any
       cells_lost:
         display: Cells with any error
+        typical:
+          value: any
+      cells_lost_read:
+        display: Cells with a wrong read
         typical:
           value: any
       read_split_min_mv:
