@@ -105,6 +105,10 @@ def test_the_deck_holds_the_nodesets_of_every_cell_and_includes_vret():
     assert len(re.findall(r"^\.nodeset v\(xdut\.xr\d+c\d+\.q\)", deck, re.MULTILINE)) == 256
     assert ".include $ROOT/blocks/stbyrail/vret.spice\n.param vstandby={vret}" in deck
     assert not re.search(r"^\.param vret", deck, re.MULTILINE | re.IGNORECASE)
+    # The cell's benches use the same gmin, and no stepping may drop the nodesets.
+    assert re.search(r"^\.option gmin=1e-15$", deck, re.MULTILINE)
+    assert re.search(r"^\.option itl1=1000 gminsteps=0 srcsteps=0$", deck, re.MULTILINE)
+    assert re.search(r"^\.option gmin=1e-15", (ROOT / "blocks" / "cell6t" / "benches" / "drv.sp").read_text(), re.MULTILINE)
 
 
 # COUNT
