@@ -15,7 +15,7 @@ CELL := blocks/cell6t
 ARRAY := blocks/array16x16
 ARRAY_VIEWS := build/views/array16x16
 
-.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t signoff-array16x16 pytest pending xschem-home bench performance mc-long
+.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t signoff-array16x16 pytest pending xschem-home bench performance mc-long array-vs-pv
 
 all: setup views layout bench signoff-cell6t signoff-array16x16 pending
 
@@ -121,12 +121,13 @@ build/array16x16/array16x16.gds: $(ARRAY)/layout/array16x16.tcl $(CELL)/layout/c
 	@tail -n 1 build/array16x16/magic.log | grep -qx 'array16x16: 0 DRC errors' || \
 	  { echo "array16x16: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
 
-# The project's own extraction of the drawn cell (Magic, capacitance only), which
-# `ligret drv --netlist extracted` reads. Magic exits 0 when its script stops, so
-# the subcircuit line decides.
-extract: build/cell6t/cell6t.ext.spice
+# The project's own extraction of the drawn cell and array (Magic, capacitance
+# only), which `ligret drv --netlist extracted` and `ligret bench --netlist
+# extracted` read. Magic exits 0 when its script stops, so the subcircuit line
+# decides.
+extract: build/cell6t/cell6t.ext.spice build/array16x16/array16x16.ext.spice
 
-build/cell6t/cell6t.ext.spice: build/cell6t/cell6t.gds $(CELL)/layout/extract.tcl
+build/cell6t/cell6t.ext.spice: build/cell6t/cell6t.gds $(CELL)/layout/extract.tcl $(CELL)/layout/capacitors.tcl
 	@mkdir -p build/cell6t/extract
 	rm -f build/cell6t/extract/cell6t.spice
 	cd build/cell6t/extract && CELL6T_GDS=$(CURDIR)/build/cell6t/cell6t.gds \
@@ -134,6 +135,15 @@ build/cell6t/cell6t.ext.spice: build/cell6t/cell6t.gds $(CELL)/layout/extract.tc
 	@grep -qx '.subckt cell6t BL BLB WL VDD VSS' build/cell6t/extract/cell6t.spice || \
 	  { echo "cell6t: Magic wrote no subcircuit cell6t BL BLB WL VDD VSS (see build/cell6t/extract/magic.log)" >&2; exit 1; }
 	cp build/cell6t/extract/cell6t.spice $@
+
+build/array16x16/array16x16.ext.spice: build/array16x16/array16x16.gds $(ARRAY)/layout/extract.tcl $(CELL)/layout/capacitors.tcl
+	@mkdir -p build/array16x16/extract
+	rm -f build/array16x16/extract/array16x16.spice
+	cd build/array16x16/extract && ARRAY16X16_GDS=$(CURDIR)/build/array16x16/array16x16.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(ARRAY)/layout/extract.tcl </dev/null >magic.log 2>&1
+	@grep -q '^.subckt array16x16 WL0 WL1 ' build/array16x16/extract/array16x16.spice || \
+	  { echo "array16x16: Magic wrote no subcircuit array16x16 WL0 WL1 ... (see build/array16x16/extract/magic.log)" >&2; exit 1; }
+	cp build/array16x16/extract/array16x16.spice $@
 
 # SET-UP
 # The EDA tools come with the machine image. Debian packages cannot stand in
@@ -170,6 +180,22 @@ performance: venv
 # beside the Gaussian ones. The own engine runs it, four times faster than CACE.
 mc-long: venv
 	$(VENV)/bin/ligret drv cell6t --corners sf,fs --temps none --mc 500 --seed 1 --tails --engine own
+
+# Outside CI: the array's lost cells against the cell's p(v) at sf and 27 C, on
+# the extracted cell and array through the own engine. Each supply in mV runs
+# its count of mismatch samples (the same seeds at every supply), enough for
+# about 20 lost cells or more where p(v) holds. A supply whose bench run fails
+# does not stop the others, and ligret.arraypv then fails on its failed runs.
+PV_SUPPLIES := 260:2 270:3 280:6 290:12
+PV_DRV := drv-cell6t-sf@27-extracted-own-mc40-seed7
+PV_RUNS = $(foreach point,$(PV_SUPPLIES),bench-array16x16-pattern-sf-extracted-own-mc$(word 2,$(subst :, ,$(point)))-seed1-1.8v-27c-standby_supply=$(word 1,$(subst :, ,$(point))))
+
+array-vs-pv: views venv extract
+	$(VENV)/bin/ligret drv cell6t --corners sf --temps none --mc 40 --seed 7 --netlist extracted --engine own
+	$(foreach point,$(PV_SUPPLIES),$(VENV)/bin/ligret bench array16x16 pattern --corner sf --netlist extracted \
+	  --seed 1 --mc $(word 2,$(subst :, ,$(point))) --at standby_supply=$(word 1,$(subst :, ,$(point)));) true
+	$(PY) -m ligret.arraypv --drv $(PV_DRV) --figure cells_lost $(PV_RUNS)
+	$(PY) -m ligret.arraypv --drv $(PV_DRV) --figure cells_lost_read $(PV_RUNS)
 
 pytest: venv
 	$(PY) -m pytest -q -rx

@@ -137,6 +137,23 @@ def cell_pv(folder: Path, place: str) -> tuple[dict, dict]:
     return p, counted
 
 
+NETLISTS = ("schematic", "extracted")
+
+
+def same_netlist(drv: Path, folders) -> str:
+    """The netlist that the drv run and every bench run used, or ArrayPvError where they differ."""
+    found = {}
+    for folder in [drv, *folders]:
+        netlist = _json(folder).get("netlist")
+        if netlist not in NETLISTS:
+            raise ArrayPvError(f"{folder / 'results.json'}: no netlist (one of {', '.join(NETLISTS)})")
+        found.setdefault(netlist, folder.name)
+    if len(found) > 1:
+        raise ArrayPvError("the runs are on different netlists: " +
+                           ", ".join(f"{netlist} in {name}" for netlist, name in found.items()))
+    return next(iter(found))
+
+
 @dataclass(frozen=True)
 class Row:
     supply: Supply
@@ -199,15 +216,18 @@ def main(argv=None) -> int:
         supplies = array_runs([project / "runs" / run for run in arguments.runs], corner, float(temperature),
                               arguments.figure)
         p, counted = cell_pv(project / "runs" / arguments.drv, arguments.place)
+        netlist = same_netlist(project / "runs" / arguments.drv, [project / "runs" / run for run in arguments.runs])
         rows = compare(supplies, p, counted)
     except (ArrayPvError, ValueError) as error:
         print(f"python -m ligret.arraypv: {error}", file=sys.stderr)
         return 2
     name = arguments.name or f"arraypv-{arguments.place}-{arguments.figure}"
-    lines = [f"array16x16 lost cells ({arguments.figure}) against p(v) of {arguments.drv} at {arguments.place}",
+    lines = [f"array16x16 lost cells ({arguments.figure}) against p(v) of {arguments.drv} at {arguments.place}, "
+             f"{netlist} netlists",
              "  ".join(HEADER), *["  ".join(row) for row in table(rows)]]
     bench.publish(project / "runs", name, "arraypv", [HEADER, *table(rows)],
                   {"drv": arguments.drv, "runs": arguments.runs, "place": arguments.place, "figure": arguments.figure,
+                   "netlist": netlist,
                    "rows": [dict(zip(HEADER, row)) for row in table(rows)]}, lines)
     for line in lines:
         print(line)

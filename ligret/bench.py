@@ -30,6 +30,7 @@ class Request:
     workers: int
     # NAME=VALUE settings of the datasheet's other conditions.
     at: tuple[str, ...] = ()
+    netlist: str = "schematic"
 
 
 def unit_of(figure: str) -> str:
@@ -41,7 +42,8 @@ def unit_of(figure: str) -> str:
 
 def run_id(request: Request, engine_name: str, vdd: float, temperature: float) -> str:
     samples = "nominal" if request.mc is None else f"mc{request.mc}-seed{request.seed}"
-    return "-".join(["bench", request.block, request.bench, "+".join(request.corners), engine_name, samples,
+    netlist = ["extracted"] if request.netlist == "extracted" else []
+    return "-".join(["bench", request.block, request.bench, "+".join(request.corners), *netlist, engine_name, samples,
                      f"{vdd:g}v", f"{temperature:g}c", *request.at])
 
 
@@ -120,11 +122,18 @@ def engine_choice(forced: str | None, own_because: str | None = None) -> tuple[s
         f"engine: own (cace not importable: {reason})"
 
 
-def choose_engine(sheet, bench, forced: str | None):
-    name, line = engine_choice(forced)
+def choose_engine(sheet, bench, forced: str | None, cell: Path | None = None):
+    name, line = engine_choice(forced, "--netlist extracted runs on the own engine" if cell else None)
     if name == "own":
-        return engines.OwnEngine(sheet, bench, line.removeprefix("engine: own (")[:-1])
+        return engines.OwnEngine(sheet, bench, line.removeprefix("engine: own (")[:-1], cell)
     return engines.CaceEngine(sheet, bench, line.removeprefix("engine: cace "))
+
+
+def extracted_netlist(project: Path, block: str) -> Path:
+    cell = project / "build" / block / f"{block}.ext.spice"
+    if not cell.is_file():
+        raise BadInput(f"--netlist extracted: no {cell.relative_to(project)}; make extract builds it")
+    return cell
 
 
 def require(tools) -> None:
@@ -143,6 +152,10 @@ def prepare(project: Path, request: Request):
         raise BadInput(f"--seed {request.seed}: seeds start at 1")
     if request.workers < 1:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
+    if request.netlist not in ("schematic", "extracted"):
+        raise BadInput(f"--netlist {request.netlist}: schematic or extracted")
+    if request.netlist == "extracted" and request.engine == "cace":
+        raise BadInput("--netlist extracted runs on the own engine: CACE extracts the layout itself")
     require(("ngspice", "xschem"))
     try:
         sheet = datasheets.load(project, request.block)
@@ -157,7 +170,8 @@ def prepare(project: Path, request: Request):
     vdd = request.vdd if request.vdd is not None else _typical(sheet, "vdd")
     temperature = request.temperature if request.temperature is not None else _typical(sheet, "temperature")
     extra = conditions_at(sheet, request.at)
-    chosen = choose_engine(sheet, bench, request.engine)
+    cell = extracted_netlist(project, request.block) if request.netlist == "extracted" else None
+    chosen = choose_engine(sheet, bench, request.engine, cell)
     jobs = engines.make_jobs(corners, vdd, temperature, request.mc, request.seed, extra)
     return sheet, bench, chosen, jobs, tuple(corners), vdd, temperature
 
@@ -172,7 +186,7 @@ def _typical(sheet, name: str) -> float:
 def run(project: Path, request: Request, out=print) -> int:
     sheet, bench, chosen, jobs, corners, vdd, temperature = prepare(project, request)
     request = Request(request.block, request.bench, corners, request.engine, request.mc, request.seed,
-                      request.vdd, request.temperature, request.workers, request.at)
+                      request.vdd, request.temperature, request.workers, request.at, request.netlist)
     identifier = run_id(request, chosen.name, vdd, temperature)
     scratch = project / "build" / "runs" / identifier
     if scratch.exists():
@@ -189,6 +203,7 @@ def run(project: Path, request: Request, out=print) -> int:
 def summarise(sheet, bench, chosen, outcomes, request: Request, identifier: str):
     lines = [chosen.line]
     lines += [f"models: {note}" for note in chosen.notes]
+    lines.append(f"netlist: {request.netlist}")
     if request.at:
         lines.append(f"conditions: {', '.join(request.at)}")
     sampled = request.mc is not None
@@ -246,6 +261,7 @@ def summarise(sheet, bench, chosen, outcomes, request: Request, identifier: str)
         "models": chosen.notes,
         "block": request.block,
         "bench": request.bench,
+        "netlist": request.netlist,
         "corners": list(request.corners),
         "mc": request.mc,
         "seed": request.seed if sampled else None,

@@ -104,6 +104,9 @@ def build_parser() -> Parser:
     run.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                      help="another condition of the datasheet, a number in its unit (standby_supply=250 runs "
                           "the array's standby at 250 mV); repeat for more")
+    run.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"),
+                     help="the block's netlist (extracted: build/BLOCK/BLOCK.ext.spice from make extract, own "
+                          "engine)")
     run.add_argument("--jobs", type=int, default=0, metavar="N",
                      help="workers, one ngspice each (default and most: the cores this process may use)")
     sweep = commands.add_parser("size", help="sweep the cell's sizes over a grid and corners",
@@ -161,7 +164,7 @@ def main(argv: list[str] | None = None) -> int:
             request = bench.Request(
                 arguments.block, arguments.bench, tuple(arguments.corner), arguments.engine, arguments.mc,
                 arguments.seed, arguments.vdd, arguments.temp, arguments.jobs or bench.pool.cores(),
-                tuple(arguments.at))
+                tuple(arguments.at), arguments.netlist)
             return bench.run(project, request)
         if arguments.command == "drv":
             return drv.run(project, drv.request_of(arguments))

@@ -169,11 +169,7 @@ def prepare(project: Path, request: Request) -> Plan:
     except datasheets.DatasheetError as error:
         raise BadInput(str(error)) from None
     main, extra = places_of(request, drv.corners)
-    cell = None
-    if request.netlist == "extracted":
-        cell = project / "build" / request.block / f"{request.block}.ext.spice"
-        if not cell.is_file():
-            raise BadInput(f"--netlist extracted: no {cell.relative_to(project)}; make extract builds it")
+    cell = benches.extracted_netlist(project, request.block) if request.netlist == "extracted" else None
     if request.engine == "cace" and cell is not None:
         raise BadInput("--netlist extracted runs on the own engine: CACE extracts the layout itself")
     name, line = benches.engine_choice(request.engine, "--netlist extracted runs on the own engine" if cell else None)

@@ -319,6 +319,15 @@ def primitive_symbol(datasheet: Datasheet, out: Path) -> None:
     (out / symbol.name).write_text(text.replace("type=subcircuit", "type=primitive"))
 
 
+def flat_probes(text: str) -> str:
+    """The deck's probes of nodes inside the DUT's instances, renamed for a flat extracted netlist.
+
+    Magic names a node of a flattened instance after its label in the top cell,
+    so the array's xr0c0_Q stands where the schematic has xr0c0.q.
+    """
+    return re.sub(r"\bxdut\.(\w+)\.(\w+)\b", r"xdut.\1_\2", text)
+
+
 # OWN ENGINE
 class OwnEngine:
     name = "own"
@@ -346,7 +355,7 @@ class OwnEngine:
         primitive_symbol(self.datasheet, netlists)
         deck = xschem_netlist(netlists / self.bench.template.name, netlists, f"{self.bench.template.stem}.spice",
                               [netlists, self.bench.template.parent], kit_xschemrc())
-        self.netlist_text = deck.read_text()
+        self.netlist_text = deck.read_text() if self.cell is None else flat_probes(deck.read_text())
 
     def run_chunk(self, jobs, folder: Path, tick) -> list[Outcome]:
         outcomes = []

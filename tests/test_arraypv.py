@@ -59,21 +59,21 @@ def test_p_just_past_the_high_end(scale, finding):
 
 
 # RUNS
-def bench_run(folder, supply="270", lost=(3, 5), corner="sf", temperature=27.0, mc=2, error=None):
+def bench_run(folder, supply="270", lost=(3, 5), corner="sf", temperature=27.0, mc=2, error=None, netlist="extracted"):
     folder.mkdir(parents=True)
     results = [{"run": index + 1, "corner": corner, "temperature": temperature, "error": error if index else None,
                 "figures": {"cells_lost": value, "cells_lost_read": value // 2, "bit_errors": 2 * value}} for index, value in enumerate(lost)]
     report = {"block": "array16x16", "bench": "pattern", "mc": mc, "at": {"standby_supply": supply} if supply else {},
-              "results": results}
+              "results": results, "netlist": netlist}
     (folder / "results.json").write_text(json.dumps(report))
     return folder
 
 
-def drv_run(folder, place="sf@27", worst="sf@27"):
+def drv_run(folder, place="sf@27", worst="sf@27", netlist="extracted"):
     folder.mkdir(parents=True)
     floor = {"place": worst, "p": {place: {"260": 0.2, "270": 0.071, "280": 0.021}},
              "counted_drv_above_v": {"260": 0.1, "270": 0.025, "280": 0.0}}
-    (folder / "results.json").write_text(json.dumps({"floor": floor}))
+    (folder / "results.json").write_text(json.dumps({"floor": floor, "netlist": netlist}))
     return folder
 
 
@@ -157,3 +157,24 @@ def test_the_cells_with_a_wrong_read_count_apart(tmp_path):
     assert arraypv.array_runs(folders, "sf", 27.0, "cells_lost_read") == [arraypv.Supply(270, 2, 512, 5)]
     with pytest.raises(arraypv.ArrayPvError, match="one of cells_lost, cells_lost_read"):
         arraypv.array_runs(folders, "sf", 27.0, "bit_errors")
+
+
+@pytest.mark.parametrize("drv, benches, message", [
+    ("extracted", ("extracted", "schematic"), "different netlists: extracted in drv, schematic in b2"),
+    ("schematic", ("extracted", "extracted"), "different netlists: schematic in drv, extracted in b1"),
+    ("extracted", ("extracted", None), "b2/results.json: no netlist"),
+    (None, ("extracted",), "drv/results.json: no netlist"),
+    ("extracted", ("layout",), "b1/results.json: no netlist"),
+])
+def test_runs_on_different_or_unnamed_netlists_fail(tmp_path, drv, benches, message):
+    folders = [bench_run(tmp_path / f"b{index + 1}", netlist=netlist) for index, netlist in enumerate(benches)]
+    with pytest.raises(arraypv.ArrayPvError, match=message):
+        arraypv.same_netlist(drv_run(tmp_path / "drv", netlist=drv), folders)
+
+
+def test_runs_on_one_netlist_name_it(tmp_path, monkeypatch, capsys):
+    folders = [bench_run(tmp_path / "runs" / name, netlist="schematic") for name in ("b1", "b2")]
+    assert arraypv.same_netlist(drv_run(tmp_path / "runs" / "drv", netlist="schematic"), folders) == "schematic"
+    monkeypatch.chdir(tmp_path)
+    assert arraypv.main(["--drv", "drv", "b1", "b2"]) == 0
+    assert capsys.readouterr().out.splitlines()[0].endswith("at sf@27, schematic netlists")

@@ -73,6 +73,10 @@ def test_help_names_the_command_and_its_options():
     (("bench", "cell6t", "hold", "--at", "hold_from=fifty"), "'fifty' is not a number"),
     (("bench", "cell6t", "hold", "--at", "hold_from=nan"), "'nan' is not a finite number"),
     (("bench", "cell6t", "hold", "--at", "hold_from=50", "--at", "hold_from=60"), "hold_from is set twice"),
+    (("bench", "cell6t", "snm", "--netlist", "layout"), "invalid choice: 'layout'"),
+    (("bench", "cell6t", "snm", "--corner", "tt", "--netlist", "extracted"),
+     "no build/cell6t/cell6t.ext.spice; make extract builds it"),
+    (("bench", "cell6t", "snm", "--netlist", "extracted", "--engine", "cace"), "runs on the own engine"),
 ])
 def test_bad_input_gives_one_line_and_touches_no_run(tmp_path, arguments, message):
     project = project_copy(tmp_path)

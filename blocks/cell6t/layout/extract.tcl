@@ -30,29 +30,6 @@ ext2spice subcircuit top on
 ext2spice -o cell6t.spice
 
 # CAPACITOR ORDER
-# ext2spice writes the coupling capacitors in an order that changes from run to
-# run, and the order alone moved a transient DRV at fs by 9 mV. So each pair of
-# nodes is put in order and the capacitors are sorted.
-set file [open cell6t.spice]
-set lines [split [read $file] "\n"]
-close $file
-set kept {}
-set capacitors {}
-foreach line $lines {
-    if {[string match {C*} $line]} {
-        lassign $line name first second value
-        lappend capacitors [concat [lsort [list $first $second]] $value]
-    } elseif {$line ne "" && $line ne ".ends"} {
-        lappend kept $line
-    }
-}
-set file [open cell6t.spice w]
-puts $file [join $kept "\n"]
-set index 0
-foreach capacitor [lsort $capacitors] {
-    puts $file "C$index $capacitor"
-    incr index
-}
-puts $file ".ends"
-close $file
+source [file join [file dirname [info script]] capacitors.tcl]
+sort_capacitors cell6t.spice
 quit -noprompt
