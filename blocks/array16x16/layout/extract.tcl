@@ -30,18 +30,9 @@ foreach name [concat $names VDD VSS] {
 
 # EXTRACTION
 # The same settings as the cell's.
-extract path .
-extract do capacitance
-extract do coupling
-extract no resistance
-extract no length
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o array16x16.spice
+source [file join [file dirname [info script]] .. .. cell6t layout extraction.tcl]
+extract_capacitance array16x16
 
 # CAPACITOR ORDER
-source [file join [file dirname [info script]] .. .. cell6t layout capacitors.tcl]
 sort_capacitors array16x16.spice array16x16_flat array16x16
 quit -noprompt

@@ -17,19 +17,9 @@ foreach name {BL BLB WL VDD VSS} {
 }
 
 # EXTRACTION
-# Capacitance only, with coupling, and every capacitor kept however small.
-extract path .
-extract do capacitance
-extract do coupling
-extract no resistance
-extract no length
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o cell6t.spice
+source [file join [file dirname [info script]] extraction.tcl]
+extract_capacitance cell6t
 
 # CAPACITOR ORDER
-source [file join [file dirname [info script]] capacitors.tcl]
 sort_capacitors cell6t.spice
 quit -noprompt

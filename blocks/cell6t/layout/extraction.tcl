@@ -1,3 +1,18 @@
+# Capacitance only, with coupling, and every capacitor kept however small, into
+# NAME.spice in the current folder.
+proc extract_capacitance {name} {
+    extract path .
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract no length
+    extract all
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -o $name.spice
+}
+
 # ext2spice writes the coupling capacitors in an order that changes from run to
 # run, and the order alone moved a transient DRV at fs by 9 mV. So each pair of
 # nodes is put in order and the capacitors are sorted. NAME, when given, renames
