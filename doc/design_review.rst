@@ -50,7 +50,8 @@ yet says so, and ``signoff/pending`` holds that part.
      - The array test with mismatch is a binding row, at ss, sf and fs since R11.
      - The row ``pattern_mismatch`` of ``signoff/array16x16.toml`` runs three fixed seeds at ss, sf and fs on
        the extracted array in CI (doc/array16x16.md gives the run). The planted fault with Vret at the sf
-       mean static DRV, which shows the row can fail, is not built (pending ``ligret:array-vret-fault``).
+       mean static DRV fails the own row ``pattern_mismatch_sf`` with 153 to 229 bit errors. At -40 C and
+       1.62 V with mismatch at ss and sf every bit reads right (doc/array16x16.md, Crossings).
    * - R5
      - A ladder unit halved lifts the rail without failing any row.
      - breaks CI
@@ -106,8 +107,10 @@ yet says so, and ``signoff/pending`` holds that part.
        now take each state's larger of static and transient DRV.
      - The pattern bench solves a DC point at Vret after each pass's standby, and the cases of
        ``tests/test_pattern.py`` hold a split just above and just below half of Vret. The open-node fault is
-       caught by this DC count alone (doc/array16x16.md). The fault with Vret at the sf mean static DRV is not
-       built (pending ``ligret:array-vret-fault``). For the cell,
+       caught by this DC count alone (doc/array16x16.md). The fault with Vret at the sf mean static DRV fails
+       ``pattern_mismatch_sf`` through the reads and the DC count. With the standby lowered to 270 to
+       290 mV the array loses fewer cells than p(v) predicts (doc/array16x16.md, The array against p(v)).
+       For the cell,
        ``test_drv_state_takes_the_larger_of_static_and_transient`` in ``tests/test_benches.py`` and the drv
        rows of ``signoff/cell6t.toml``.
    * - R12
@@ -180,10 +183,12 @@ yet says so, and ``signoff/pending`` holds that part.
        on 2 cores against the array's 25.
      - breaks CI
      - Each fault fails an own row at one place, and the bench spends few time points per cycle.
-     - The open-node fault fails the own row ``pattern_tt`` (one run). The bench moves each bit line's driver
+     - The open-node fault fails the own row ``pattern_tt`` (one run) and the Vret fault the own row
+       ``pattern_mismatch_sf`` (three runs). The bench moves each bit line's driver
        once a cycle, holds the word line 1.5 ns to write and 1 ns to read, uses KLU, and drives the bit lines
        through a conductance that follows the drive's ramp, which needs fewer time points than a switch.
-       CI prints the array's sign-off time (doc/array16x16.md gives the run).
+       CI prints the array's sign-off time, and one run took 1354 s on 2 cores (doc/array16x16.md gives
+       the run).
    * - R20
      - After active mode the rail falls into its band only through the bank's leakage, which takes up to
        1.1 s at -40 C.

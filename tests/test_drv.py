@@ -136,6 +136,19 @@ def test_the_tail_check_sets_the_gaussian_bound_alone_beside_the_count():
     assert drv.gaussian_loss(same, 300) is None and drv.counted_loss(same, 300) == 2.0
 
 
+
+@pytest.mark.xfail(strict=True, reason="listed miss ligret:pv-double-count: a lost state zeroes both lobes")
+def test_a_sample_that_keeps_one_state_counts_once_in_the_counted_loss():
+    from test_hold import butterfly
+    from ligret.curves import hold_lobes
+    # The q1 stable point splits by 99 mV of 200 mV, so the cell keeps q0 alone.
+    lobes = hold_lobes(*butterfly(0.2, -0.099, 0.0, 0.18, 0.010, 0.005), 0.2)
+    kept = hold_lobes(*butterfly(0.2, -0.18, 0.0, 0.18, 0.010, 0.005), 0.2)
+    samples = [{200: lobes}, {200: kept}]
+    assert lobes.a > 0 and lobes.b == 0.0
+    assert drv.counted_loss(samples, 200) == pytest.approx(0.5)
+
+
 # BOTH ENGINES
 TABLE_HEAD = "corner       samples"
 

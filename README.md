@@ -51,6 +51,12 @@ Both engines hand a condition with a unit to the deck in its base unit, as CACE 
 millivolts from `nint(1000 * hold_from)`. `tests/test_both_engines.py` runs every bench of the datasheet
 through both engines.
 
+`--netlist extracted` runs a bench on our own extraction of the block, `build/BLOCK/BLOCK.ext.spice` from
+`make extract`, through the own engine, and the RUNID says `extracted`. `--at NAME=VALUE` sets another
+condition of the datasheet, such as the array's `standby_supply` in mV. `make array-vs-pv` sweeps the
+array's standby supply at sf with mismatch on the extracted array and compares its lost cells with the
+cell's p(v) (`python -m ligret.arraypv`, doc/array16x16.md).
+
 Runs go to one folder a worker under `build/runs/`, at most one worker a core (`--jobs`). The report goes
 to `runs/RUNID/` (`results.csv`, whose first line names the engine, `results.json` and `report.txt`), written
 to a new folder and renamed when complete; RUNID comes from the command, block, bench, corners, engine,

@@ -37,6 +37,15 @@ The outline is 55.04 um by 43.86 um, 4.2% above 256 cell pitches, for the straps
 outer bit-line contacts. The extraction is capacitance only (903 fF in all), so the straps' and the bit
 lines' resistance are not simulated.
 
+`make extract` also writes our own extraction of the array, `build/array16x16/array16x16.ext.spice`, which
+`ligret bench array16x16 pattern --netlist extracted` runs through the own engine. `layout/extract.tcl`
+flattens a copy of the array and extracts it with the cell's settings, so that a storage node takes the
+name of its top-cell label, and the own engine reads the bench's probe `v(xdut.xr3c5.q)` as
+`v(xdut.xr3c5_q)`. `tests/test_array_extracted.py` compares this netlist with the one signoff extracts (the
+same ports in the same order, the same 1,536 devices, and the same capacitors, where ours also keeps 960 of
+0 F) and runs the bench at tt on both: the own engine on ours and `signoff sim` on signoff's give the same
+figures (0 errors, least read split 1363.13 mV, least node split 479.998 mV, on 2026-12-24).
+
 ## Pattern bench
 
 `cace/templates/tb_pattern.sch` is written by `python -m ligret.pattern testbench` (`make testbench`) from
@@ -62,9 +71,22 @@ In standby the supply and every driver follow the same ramps to Vret and back, a
 A bit reads right when its split at the strobe is at least 100 mV in the stored sense. After each pass's
 standby one DC operating point of the array at Vret, with nodesets from that pass's data, counts every cell
 whose storage nodes split by less than half of Vret in the stored sense as one more bit error. The bench
-prints `bit_errors` and `bits_checked` (1024 = 64 reads of 16 bits), and beside them the least read split
-and the least storage-node split at Vret in the stored sense (`read_split_min_mv`, `hold_split_min_mv`),
-which show what mismatch does to the margins while every count stays at 0. The arithmetic is
+prints `bit_errors` and `bits_checked` (1024 = 64 reads of 16 bits). Beside them it prints the errors of the
+reads and of the DC points apart (`read_errors`, `dc_errors`), the cells with any error (`cells_lost`), and
+the least read split and the least storage-node split at Vret in the stored sense (`read_split_min_mv`,
+`hold_split_min_mv`), which show what mismatch does to the margins while every count stays at 0. A DC point
+whose storage nodes lie more than 50 mV outside 0 V to Vret is not at Vret, and fails the run. ngspice gives
+such a point when its op fails and it falls back to a transient from the sources' values at time 0.
+
+The deck sets `gmin` to 1e-15 S, as the cell's benches do. At -40 C a cell at Vret draws well under 1 pA,
+so ngspice's default of 1 pS on every junction leaks more than the cell holds. It also turns gmin and source
+stepping off and allows 1000 Newton iterations at a DC point (`itl1`), because stepping drops the nodesets
+and lands a weak cell in either state. A DC point that does not converge from the written data fails the
+run.
+
+The standby supply is Vret unless the datasheet's condition `standby_supply` (in mV) is above 0, so
+`ligret bench array16x16 pattern --corner sf --mc 3 --at standby_supply=250` runs the standby at 250 mV.
+signoff's decks always take Vret. The arithmetic is
 `ligret.post pattern`, which signoff, CACE and the own engine all run.
 
 We checked the count once with a second simulation. In a scratch copy of the extracted deck of
@@ -76,47 +98,124 @@ wrong sense. The DC point does not see such a flip, since its nodesets come from
 ## Figures
 
 All figures below come from one `make signoff-array16x16` run on 2 cores of this machine (2026-12-24,
-`signoff run signoff/array16x16.toml`, SIGNOFF PASS), on the extracted array at 1.8 V and 27 C with Vret
-0.480 V. Every run gave 0 bit errors of 1024.
+`signoff run signoff/array16x16.toml`, SIGNOFF PASS, the deck of commit 77f1cae), on the extracted array at
+1.8 V and 27 C with Vret 0.480 V. Every run gave 0 bit errors of 1024.
 
 | corner | samples | bit errors | least read split (mV) | least node split at Vret (mV) |
 |---|---|---|---|---|
-| tt | nominal | 0 | 1363.1 | 479.96 |
-| ss | nominal | 0 | 1373.1 | 479.93 |
-| ff | nominal | 0 | 1357.3 | 479.98 |
-| sf | nominal | 0 | 1350.9 | 479.73 |
-| fs | nominal | 0 | 1379.2 | 479.99 |
-| ss | mismatch, seeds 1 to 3 | 0, 0, 0 | 1369.4 to 1373.0 | 479.81 to 479.86 |
-| sf | mismatch, seeds 1 to 3 | 0, 0, 0 | 1348.3 to 1350.0 | 479.12 to 479.31 |
-| fs | mismatch, seeds 1 to 3 | 0, 0, 0 | 1376.0 to 1379.0 | 479.97 to 479.98 |
+| tt | nominal | 0 | 1363.13 | 479.998 |
+| ss | nominal | 0 | 1373.13 | 479.998 |
+| ff | nominal | 0 | 1357.35 | 479.998 |
+| sf | nominal | 0 | 1350.90 | 479.956 |
+| fs | nominal | 0 | 1379.21 | 479.999 |
+| ss | mismatch, seeds 1 to 3 | 0, 0, 0 | 1369.44 to 1372.96 | 479.994 |
+| sf | mismatch, seeds 1 to 3 | 0, 0, 0 | 1348.25 to 1350.00 | 479.829 to 479.846 |
+| fs | mismatch, seeds 1 to 3 | 0, 0, 0 | 1376.02 to 1378.99 | 479.991 to 479.995 |
 
 The read splits are large because the bench has no sense amplifier and a bit line carries only the
 extracted capacitance of 16 cells, so a 1 ns word-line pulse discharges it by over 1.3 V. At 27 C the
 storage nodes at Vret split by almost the whole of Vret, since Vret comes from the floor at sf and -40 C.
-The runs near the floor (mismatch at -40 C and 1.62 V) belong to the array's crossings, which are not run
-yet (pending `ligret:crossings`).
 
 `ligret bench array16x16 pattern --corner tt` on the schematic gave the same four figures through CACE 2.13.0
 and through the own engine (0 errors of 1024, least read split 1813.07 mV, least node split 479.959 mV),
 in 71 s and 66 s on one core each. `tests/test_both_engines.py` runs the bench through both engines at one
 sf mismatch sample in CI.
 
-## Planted fault
+## Crossings
+
+We ran the bench once outside CI at the crossings, on the extracted array with Vret 0.480 V and VDD
+1.62 V, with `signoff sim signoff/array16x16.toml pattern -j 1 --corner C --at temp=T --at vdd=1.62`
+(nominal and seeds 1 to 3, the deck of commit 77f1cae, 2026-12-24). Each corner took 517 to 550 s on one
+core.
+
+| corner | temperature | samples | bit errors | least read split (mV) | least node split at Vret (mV) |
+|---|---|---|---|---|---|
+| sf | -40 C | nominal | 0 | 1216.5 | 479.94 |
+| sf | -40 C | seeds 1 to 3 | 0, 0, 0 | 1215.9 to 1216.1 | 479.62 to 479.68 |
+| ss | -40 C | nominal | 0 | 1238.5 | 480.00 |
+| ss | -40 C | seeds 1 to 3 | 0, 0, 0 | 1229.5 to 1238.0 | 479.97 to 479.98 |
+| ff | 125 C | nominal | 0 | 1224.0 | 479.96 |
+| ff | 125 C | seeds 1 to 3 | 0, 0, 0 | 1216.5 to 1220.8 | 479.89 to 479.92 |
+| fs | 125 C | nominal | 0 | 1255.6 | 479.88 |
+| fs | 125 C | seeds 1 to 3 | 0, 0, 0 | 1249.5 to 1250.2 | 479.54 to 479.69 |
+
+Every bit read right and every cell held its DC state. An earlier run of the cold crossings, with ngspice's
+default gmin of 1 pS and with gmin stepping, lost cells at ss and sf with mismatch (up to 5 wrong reads
+after the standby, and hundreds of DC errors where stepping had dropped the nodesets). In a scratch run at
+sf with mismatch, -40 C and 0.48 V, 8 of 64 cells lost their state with the default gmin and none with
+1e-15 S, so those losses came from the simulator's leak and not from the cell. The bench has used 1e-15 S
+and no stepping since.
+
+## The array against p(v)
+
+`ligret drv` gives p(v), the chance that a cell loses a state at supply v, from per-state hold butterflies
+of its Monte Carlo samples. The array with mismatch counts lost cells directly. `make array-vs-pv` runs
+`ligret drv cell6t --corners sf --temps none --mc 40 --seed 7 --netlist extracted --engine own` and the
+pattern bench with mismatch at sf and 27 C on the extracted array, with the standby at 270, 280 and 290 mV
+(`--at standby_supply=MV`, seed 1, 3, 6 and 12 samples, the same draws at every supply). Then
+`python -m ligret.arraypv` puts the counted fraction of lost cells, with its two-sided 95% Clopper-Pearson
+interval, beside p(v) and beside the cell Monte Carlo's counted fraction of DRV above v. A cell counts as
+lost when any of its reads or DC points is wrong (`cells_lost`). We ran these runs on 2026-12-24 (runs
+`drv-cell6t-sf@27-extracted-own-mc40-seed7` and `arraypv-sf@27-cells_lost`).
+
+| supply (V) | runs | cells | lost | fraction | 95% interval | p(v) | cell Monte Carlo, DRV above v |
+|---|---|---|---|---|---|---|---|
+| 0.270 | 3 | 768 | 2 | 0.0026 | 0.00032 to 0.0094 | 0.071 | 0.025 (1 of 40) |
+| 0.280 | 6 | 1536 | 4 | 0.0026 | 0.00071 to 0.0067 | 0.021 | 0 |
+| 0.290 | 12 | 3072 | 1 | 0.00033 | 0.0000082 to 0.0018 | 0.0066 | 0 |
+
+By p(v) the array should have lost 54, 33 and 20 cells. It lost 2, 4 and 1, and p(v) lies above the
+interval at every supply, 8 to 27 times the counted fraction. So the array does not show the floor to be
+low. It shows p(v) to be high here, for three reasons.
+
+- p(v) sums one-sided 95% upper bounds over both states, from 40 samples.
+- A sample that loses one state counts in both, since its butterfly gives both lobes 0 V. In the 200-sample
+  run `drv-cell6t-sf@27-extracted-own-mc200-seed7` the counted part of p(v) is twice the fraction of
+  samples with DRV above v (0.05 against 0.025 at 0.27 V, 0.02 against 0.01 at 0.28 V). `signoff/pending`
+  lists this as `ligret:pv-double-count`. It errs high and leaves p(v) unchanged where no sample loses a
+  state.
+- One sample of 40 above 0.27 V has a 95% interval of 0.00063 to 0.13.
+
+Two scratch runs outside the make target counted the static loss at 270 mV on more cells. The DC points
+alone of the extracted array's deck, at 8 more seeds, lost 15 cells of 2,048 (0.0073, interval 0.0041 to
+0.012). 2,048 instances of the extracted cell, each holding one state (4 seeds of 512), lost 11 states,
+about 0.011 per cell for its two states. The 200-sample run counts 5 samples with DRV above 0.27 V (0.025,
+interval 0.0082 to 0.057). The array's fraction at 270 mV thus lies within 3 times the scratch runs, and the
+cell Monte Carlo's count lies 2 to 3 times above them, near the low end of its own interval.
+
+The reads and the DC points see different losses. At 270 mV the one cell that read wrong also failed its
+DC point. At 280 and 290 mV 3 cells read wrong after the standby while their DC points at the standby
+supply held, so they lost their state on the transient standby or its ramps, which the static floor does
+not see (`ligret:drv-rampup`). `cells_lost_read` (`arraypv-sf@27-cells_lost_read`) counts 1, 2 and 1.
+
+At 260 mV the DC point of sample 1 did not converge from the written data, so its run failed (sample 2 lost
+8 cells of 256, where p(v) is 0.2). The sweep starts at 270 mV, and `signoff/pending` lists this as
+`ligret:array-dc-low`.
+
+## Planted faults
 
 `tests/faults/array_open_node.patch` draws cell `xr5c9` from a copy of the cell without the contact between
 its Q strip and the pull-up's drain, the open that a missing contact on the node's strip makes. In pass 1
-that cell stores a 1 on Q, which only the pull-up holds. The fault's run at tt in the same sign-off read every bit right through the bit lines (least read split 1241.7 mV
-against 1363.1 mV without the fault), so no transient read catches the open. The cell kept its 1 through the
-1 ms standby on its charge, since the read after the standby found it too. The DC point after pass 1's standby catches it: `xr5c9` splits by -0.480 V, so
-`pattern_tt` reads 1 bit error and the `faults` check passes.
+that cell stores a 1 on Q, which only the pull-up holds. In the sign-off run above the fault's run at tt
+read every bit right (least read split 1363.11 mV against 1363.13 mV without the fault), so no transient
+read catches the open, and the cell kept its 1 through the 1 ms standby on its charge. The DC point after
+pass 1's standby catches it: `xr5c9` splits the wrong way, so `pattern_tt` reads 1 bit error and the
+`faults` check passes.
+
+`tests/faults/vret_at_static_drv.patch` sets Vret in a copy of `blocks/stbyrail/vret.spice` to the sf mean
+static DRV of the cell, 0.235 V, and must fail the own row `pattern_mismatch_sf` (the mismatch row at sf
+alone, three seeds). In the sign-off run above its three runs gave 229, 174 and 153 bit errors. The reads
+found 136, 76 and 56 of them and the DC count 93, 98 and 97, and 159, 119 and 99 cells had an error, so
+both parts of the bench catch it.
 
 ## Time
 
-The sign-off run above took 840 s on 2 cores against the array's budget of 25 minutes. DRC, LVS and
-extraction took 5 to 6 s each, the 14 runs of the rows 739 s (about 100 s each, two at a time) and the
-fault's single run 101 s. CI prints this time after the run (`make signoff-array16x16`).
+The sign-off run above took 1354 s on 2 cores against the array's budget of 25 minutes, while our array
+sweep ran on 6 other cores of the machine. DRC, LVS and extraction took 6 to 8 s each, the 14 runs of the
+rows 971 s (about 139 s each, two at a time) and the two faults 382 s (one run for the open node and three
+for Vret). CI prints this time after the run (`make signoff-array16x16`).
 
-A run takes about 85 to 100 s, above the plan's aim of 60 s. We timed the transient of the tt deck of
+A run alone on a core takes about 85 to 100 s, above the plan's aim of 60 s. We timed the transient of the tt deck of
 `signoff sim signoff/array16x16.toml pattern --corner tt` on one core each, in copies of its run folder. With a
 switch as each bit line's drive it took 89.5 s alone (3,258 accepted and 604 rejected time points). With the
 conductance that follows the drive's ramp it took 84.7 s (2,881 accepted and 375 rejected points), about 28
