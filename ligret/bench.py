@@ -122,14 +122,24 @@ def engine_choice(forced: str | None, own_because: str | None = None) -> tuple[s
         f"engine: own (cace not importable: {reason})"
 
 
+OWN_FOR_EXTRACTED = "--netlist extracted runs on the own engine"
+
+
 def choose_engine(sheet, bench, forced: str | None, cell: Path | None = None):
-    name, line = engine_choice(forced, "--netlist extracted runs on the own engine" if cell else None)
+    name, line = engine_choice(forced, OWN_FOR_EXTRACTED if cell else None)
     if name == "own":
         return engines.OwnEngine(sheet, bench, line.removeprefix("engine: own (")[:-1], cell)
     return engines.CaceEngine(sheet, bench, line.removeprefix("engine: cace "))
 
 
-def extracted_netlist(project: Path, block: str) -> Path:
+def netlist_cell(project: Path, block: str, netlist: str, engine: str | None) -> Path | None:
+    """The extracted netlist that replaces the schematic's, None for the schematic, or BadInput."""
+    if netlist not in ("schematic", "extracted"):
+        raise BadInput(f"--netlist {netlist}: schematic or extracted")
+    if netlist == "schematic":
+        return None
+    if engine == "cace":
+        raise BadInput(f"{OWN_FOR_EXTRACTED}: CACE extracts the layout itself")
     cell = project / "build" / block / f"{block}.ext.spice"
     if not cell.is_file():
         raise BadInput(f"--netlist extracted: no {cell.relative_to(project)}; make extract builds it")
@@ -152,10 +162,6 @@ def prepare(project: Path, request: Request):
         raise BadInput(f"--seed {request.seed}: seeds start at 1")
     if request.workers < 1:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
-    if request.netlist not in ("schematic", "extracted"):
-        raise BadInput(f"--netlist {request.netlist}: schematic or extracted")
-    if request.netlist == "extracted" and request.engine == "cace":
-        raise BadInput("--netlist extracted runs on the own engine: CACE extracts the layout itself")
     require(("ngspice", "xschem"))
     try:
         sheet = datasheets.load(project, request.block)
@@ -170,7 +176,7 @@ def prepare(project: Path, request: Request):
     vdd = request.vdd if request.vdd is not None else _typical(sheet, "vdd")
     temperature = request.temperature if request.temperature is not None else _typical(sheet, "temperature")
     extra = conditions_at(sheet, request.at)
-    cell = extracted_netlist(project, request.block) if request.netlist == "extracted" else None
+    cell = netlist_cell(project, request.block, request.netlist, request.engine)
     chosen = choose_engine(sheet, bench, request.engine, cell)
     jobs = engines.make_jobs(corners, vdd, temperature, request.mc, request.seed, extra)
     return sheet, bench, chosen, jobs, tuple(corners), vdd, temperature

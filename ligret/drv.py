@@ -157,8 +157,6 @@ def prepare(project: Path, request: Request) -> Plan:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
     if request.cells < 1:
         raise BadInput(f"--cells {request.cells}: at least one cell")
-    if request.netlist not in ("schematic", "extracted"):
-        raise BadInput(f"--netlist {request.netlist}: schematic or extracted")
     benches.require(("ngspice", "xschem"))
     kit = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
     if not os.environ.get("PDK_ROOT") or not (kit / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
@@ -169,10 +167,8 @@ def prepare(project: Path, request: Request) -> Plan:
     except datasheets.DatasheetError as error:
         raise BadInput(str(error)) from None
     main, extra = places_of(request, drv.corners)
-    cell = benches.extracted_netlist(project, request.block) if request.netlist == "extracted" else None
-    if request.engine == "cace" and cell is not None:
-        raise BadInput("--netlist extracted runs on the own engine: CACE extracts the layout itself")
-    name, line = benches.engine_choice(request.engine, "--netlist extracted runs on the own engine" if cell else None)
+    cell = benches.netlist_cell(project, request.block, request.netlist, request.engine)
+    name, line = benches.engine_choice(request.engine, benches.OWN_FOR_EXTRACTED if cell else None)
     return Plan(sheet, drv, hold, main, extra, name, line, cell, benches._typical(sheet, "vdd"))
 
 

@@ -83,3 +83,16 @@ def test_the_run_of_an_extracted_netlist_says_so_in_its_name():
         "bench-array16x16-pattern-sf-extracted-own-mc3-seed1-1.8v-27c-standby_supply=270"
     schematic = bench.Request("array16x16", "pattern", ("sf",), "own", 3, 1, None, None, 1, ("standby_supply=270",))
     assert bench.run_id(schematic, "own", 1.8, 27) == "bench-array16x16-pattern-sf-own-mc3-seed1-1.8v-27c-standby_supply=270"
+
+
+def test_the_netlist_option_takes_the_built_extraction_on_the_own_engine_alone(tmp_path):
+    assert bench.netlist_cell(tmp_path, "array16x16", "schematic", "cace") is None
+    for netlist, engine, message in (("layout", None, "--netlist layout: schematic or extracted"),
+                                      ("extracted", "cace", "own engine: CACE extracts the layout itself"),
+                                      ("extracted", None, "no build/array16x16/array16x16.ext.spice")):
+        with pytest.raises(bench.BadInput, match=message):
+            bench.netlist_cell(tmp_path, "array16x16", netlist, engine)
+    built = tmp_path / "build" / "array16x16" / "array16x16.ext.spice"
+    built.parent.mkdir(parents=True)
+    built.write_text(".subckt array16x16\n.ends\n")
+    assert bench.netlist_cell(tmp_path, "array16x16", "extracted", "own") == built

@@ -116,9 +116,9 @@ The read splits are large because the bench has no sense amplifier and a bit lin
 extracted capacitance of 16 cells, so a 1 ns word-line pulse discharges it by over 1.3 V. At 27 C the
 storage nodes at Vret split by almost the whole of Vret, since Vret comes from the floor at sf and -40 C.
 
-`ligret bench array16x16 pattern --corner tt` on the schematic gave the same four figures through CACE 2.13.0
-and through the own engine (0 errors of 1024, least read split 1813.07 mV, least node split 479.959 mV),
-in 71 s and 66 s on one core each. `tests/test_both_engines.py` runs the bench through both engines at one
+`ligret bench array16x16 pattern --corner tt` on the schematic gave the same figures through CACE 2.13.0
+and through the own engine (0 errors of 1024, least read split 1813.08 mV, least node split 479.997 mV),
+in 91 s and 84 s on one core each, side by side (2026-12-25, the deck of commit 77f1cae). `tests/test_both_engines.py` runs the bench through both engines at one
 sf mismatch sample in CI.
 
 ## Crossings
