@@ -215,6 +215,10 @@ sweep ran on 6 other cores of the machine. DRC, LVS and extraction took 6 to 8 s
 rows 971 s (about 139 s each, two at a time) and the two faults 382 s (one run for the open node and three
 for Vret). CI prints this time after the run (`make signoff-array16x16`).
 
+Two clean-clone CI runs on 2 cores with the same deck took 1339 s (commit d116722) and 1639 s (commit
+71e794d, an hour later, with the cell's sign-off also slower, 557 s against 428 s). The second is over the
+array's budget of 25 minutes, and `signoff/pending` lists it as `ligret:array-time`.
+
 A run alone on a core takes about 85 to 100 s, above the plan's aim of 60 s. We timed the transient of the tt deck of
 `signoff sim signoff/array16x16.toml pattern --corner tt` on one core each, in copies of its run folder. With a
 switch as each bit line's drive it took 89.5 s alone (3,258 accepted and 604 rejected time points). With the
