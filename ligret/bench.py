@@ -10,7 +10,7 @@ from ligret import datasheet as datasheets
 from ligret import engine as engines
 from ligret import pool
 
-UNITS = {"_v": "V", "_mv": "mV", "_pa": "pA", "_na": "nA", "_ua": "uA", "_um2": "um2"}
+UNITS = {"_v": "V", "_mv": "mV", "_pa": "pA", "_na": "nA", "_ua": "uA", "_um2": "um2", "_ms": "ms", "_us": "us"}
 
 
 class BadInput(ValueError):

@@ -87,6 +87,11 @@ class Datasheet:
     def folder(self, key: str) -> Path:
         return self.root / self.paths[key]
 
+    @property
+    def project(self) -> Path:
+        # The root of a block's datasheet is blocks/BLOCK.
+        return self.root.parent.parent
+
 
 def datasheet_path(project: Path, block: str) -> Path:
     return project / "blocks" / block / "cace" / f"{block}.yaml"

@@ -266,6 +266,13 @@ def expand_libraries(text: str) -> tuple[str, list[str]]:
     return LIB_LINE.sub(section, text), notes
 
 
+def ngspice_environment(datasheet: Datasheet) -> dict:
+    # Set ROOT to the project's root, as signoff gives it to a deck, so that a
+    # bench's include of $ROOT/... serves under signoff and both engines alike.
+    # ngspice reads environment variables in include paths.
+    return {**os.environ, "ROOT": str(datasheet.project)}
+
+
 def spiceinit_text(bench: Bench) -> str:
     text = bench.spiceinit.read_text() if bench.spiceinit else "set ngbehavior=hsa\nset ng_nomodcheck\n"
     # The pool runs one ngspice per worker, so each takes one thread.
@@ -382,7 +389,7 @@ class OwnEngine:
         deck.write_text(text)
         (folder / ".spiceinit").write_text(spiceinit_text(self.bench))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT_S)
+                                timeout=RUN_TIMEOUT_S, env=ngspice_environment(self.datasheet))
         (folder / "ngspice_stdout.out").write_text(result.stdout)
         (folder / "ngspice_stderr.out").write_text(result.stderr)
         return judge_run(self.bench, result.returncode, result.stdout, result.stderr, None, conditions)
@@ -495,7 +502,8 @@ class CaceEngine:
         by_condition = {(job.section, job.seed): job for job in jobs}
         outcomes = {}
         with log.open("w") as stream:
-            process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, text=True)
+            process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, text=True,
+                                       env=ngspice_environment(self.datasheet))
             start = time.monotonic()
             while process.poll() is None:
                 time.sleep(0.5)

@@ -193,7 +193,7 @@ def auto(project: Path, request: Request, out=print) -> int:
                  f"vret: {vret.vret_mv / 1000:.3f} V (floor + {RAIL_ERROR_ALLOWANCE_MV} mV rail-error allowance + "
                  f"{NOISE_MARGIN_MV} mV noise margin, rounded up to {STEP_MV} mV)",
                  f"wrote {VRET_FILE}",
-                 f"the rail itself is not sized yet (pending stbyrail)"):
+                 f"the rail is not sized by this command yet (pending ligret:rail)"):
         out(line)
     return 0
 

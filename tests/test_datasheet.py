@@ -147,3 +147,34 @@ def test_the_array_datasheet_rows_are_the_locked_rows():
     sheet = datasheet.parse(ROOT / "blocks" / "array16x16" / "cace" / "array16x16.yaml", "array16x16")
     assert set(sheet.benches) == {"pattern"}
     assert differences(sheet, (ROOT / "signoff" / "array16x16.limits.toml").read_text()) == []
+
+
+RAIL_SHEET = ROOT / "blocks" / "stbyrail" / "cace" / "stbyrail.yaml"
+RAIL_LOCKED = ROOT / "signoff" / "stbyrail.limits.toml"
+
+
+def test_the_rail_datasheet_rows_are_the_locked_rows():
+    sheet = datasheet.parse(RAIL_SHEET, "stbyrail")
+    assert set(sheet.benches) == {"rail"}
+    assert differences(sheet, RAIL_LOCKED.read_text()) == []
+
+
+@pytest.mark.parametrize(
+    "old, new, difference",
+    [
+        ("{name: rail_band, figure: rail.band_mv, min: 0,", "{name: rail_band, figure: rail.band_mv, min: -1,",
+         "rail_band: min -1.0 against 0.0"),
+        ("{name: standby_ratio, figure: rail.standby_ratio, max: 1.0,",
+         "{name: standby_ratio, figure: rail.standby_ratio, max: 1.01,", "standby_ratio: max 1.01 against 1.0"),
+        ("max: 20, unit: mV, stretch: true}", "max: 20, unit: mV}", "rail_error: stretch False against True"),
+        ("        maximum:\n          value: 1.0", "        maximum:\n          value: 1.5", "spec rail.standby_ratio"),
+    ],
+    ids=["band-below", "ratio-above", "error-not-stretch", "cace-spec-ratio"],
+)
+def test_a_rail_datasheet_limit_that_differs_is_found(tmp_path, old, new, difference):
+    text = RAIL_SHEET.read_text()
+    assert old in text
+    path = tmp_path / "stbyrail.yaml"
+    path.write_text(text.replace(old, new))
+    found = differences(datasheet.parse(path, "stbyrail"), RAIL_LOCKED.read_text())
+    assert any(difference in line for line in found), found
