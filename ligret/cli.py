@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ligret import bench, drv, ecc, rail, size
+from ligret import bench, drv, ecc, rail, railsize, size
 
 DESCRIPTION = """\
 LIGRET sizes a SKY130 6T cell for low-voltage standby, finds the data-retention
@@ -54,8 +54,11 @@ at most one of its N cells fails) and the fundamental limit over the fraction of
 retaining cells. p(v) and the floor come from a ligret drv run. P(v) is
 {ecc.REGULATOR_SUPPLY_V} V times the whole current per cell, the cell's leakage at v (mean of both
 states, from the leaksweep bench at each place of the drv run, on its netlist
-and engine) plus the rail-draw budget of {ecc.RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell; the paper's
-form, v times the cell's leakage, is printed beside it. Per place and for the
+and engine) plus the rail's draw per cell. That is the worst draw_na over the
+corners of the rail run of ligret rail stbyrail --vret check over the default
+bank, or without that run the rail-draw budget of {ecc.RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell, which
+also caps the measured draw. The paper's form, v times the cell's leakage, is
+printed beside it. Per place and for the
 place that sets the floor, print the supply that minimises each curve on a 1 mV
 grid from --vmin to --vmax, the minimum and the saving against no coding at the
 floor. The report goes to runs/RUNID/ with results.csv, results.json and PNGs."""
@@ -67,8 +70,30 @@ through the own engine, and write blocks/stbyrail/vret.spice with Vret, the
 floor plus the {rail.RAIL_ERROR_ALLOWANCE_MV} mV rail-error allowance and the {rail.NOISE_MARGIN_MV} mV noise margin rounded up
 to {rail.STEP_MV} mV, the floor, and the run and command that made it. With --vret check,
 rerun that command's hold butterflies (DC only) within {rail.WINDOW_MV} mV of the committed
-floor, recompute the floor and fail unless it and Vret agree in whole
-millivolts. Sizing the rail itself is not built yet."""
+floor and recompute the floor. Then run the rail bench through the own engine
+at its corners and on the samples of the row {rail.OFFSET_ROW} of {rail.SIGNOFF_FILE}
+(seed {rail.RAIL_SEED}, signoff's samples), print the worst error_mv over the corners, the
+3 sigma of vrail_mv over the samples, their sum and the worst draw_na, and
+write them to runs/{rail.rail_run_id()}/. Fail unless the floor and Vret agree
+in whole millivolts, the sum stays within the {rail.RAIL_ERROR_ALLOWANCE_MV} mV allowance, Vret lies at
+or above the floor plus the sum and {rail.NOISE_MARGIN_MV} mV, and the worst draw stays within
+the rail-draw budget of {ecc.RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell for the drv run's cells.
+
+Without --vret, size the rail for the Vret of blocks/stbyrail/vret.spice and
+--cells cells. A DC point at tt, 27 C with the bank as a load measures the
+reference. The ladder takes the least even lower leg, with the even upper leg
+nearest the ratio, that draws at most {railsize.LADDER_CURRENT_A * 1e9:g} nA at Vret ({railsize.SHEET_OHMS} ohm per square)
+and puts the rail within {railsize.RAIL_TOLERANCE_MV} mV of Vret. The header takes the fewest fingers
+that carry the bank's active current at {railsize.HEADER_CORNER}, {railsize.HEADER_TEMPERATURE_C} C and {railsize.HEADER_VDD_V} V with the rail at
+{railsize.HEADER_RAIL_FRACTION:.0%} of VDD or more, and the amplifier the widest tail of {", ".join(f"{width:g}" for width in railsize.TAIL_WIDTHS_UM)} um whose rail
+bench draws at most {railsize.DRAW_TARGET_NA} nA at tt. A DC point confirms the rail within {railsize.RAIL_TOLERANCE_MV} mV of
+Vret. The sizes go into blocks/stbyrail/params.tcl, make rebuilds the netlist
+and the bench's deck, and the rail bench runs at the datasheet's corners, with
+mismatch samples where a row asks for them, against the rows of
+signoff/stbyrail.toml. The report goes to runs/RUNID/, and the exit status is
+1 when a binding row at 27 C is missed. A Vret closer to the reference than
+twice the band's half-width and {railsize.FAULT_CLEARANCE_MV} mV, or one that needs more than {railsize.MOST_SEGMENTS}
+segments, is bad input."""
 
 
 class Parser(argparse.ArgumentParser):
@@ -141,14 +166,19 @@ def build_parser() -> Parser:
                              "blocks/stbyrail/vret.spice names)")
     coding.add_argument("--jobs", type=int, default=0, metavar="N",
                         help="workers, one ngspice each (default and most: the cores this process may use)")
-    standby = commands.add_parser("rail", help="Vret from the floor of a drv run, and CI's check of it",
+    standby = commands.add_parser("rail", help="size the standby rail, or write Vret and check it",
                                   description=RAIL_DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     standby.add_argument("block", metavar="BLOCK", help="block name, as blocks/BLOCK (stbyrail)")
-    standby.add_argument("--vret", required=True, choices=("auto", "check"),
-                         help="auto: write blocks/stbyrail/vret.spice from a drv run; check: recompute its floor")
+    standby.add_argument("--vret", choices=("auto", "check"),
+                         help="auto: write blocks/stbyrail/vret.spice from a drv run; check: recompute its floor "
+                              "(default: size the rail for that Vret)")
     standby.add_argument("--drv", metavar="RUNID",
                          help="the drv run for --vret auto (default: the run of " + " ".join(rail.default_drv_command())
                          + ")")
+    standby.add_argument("--cells", type=int, metavar="N",
+                         help=f"cells on the rail, for sizing (default {railsize.DEFAULT_CELLS})")
+    standby.add_argument("--engine", choices=("cace", "own"),
+                         help="force the engine of the rail bench after sizing (default: cace when it imports)")
     standby.add_argument("--jobs", type=int, default=0, metavar="N",
                          help="workers, one ngspice each (default and most: the cores this process may use)")
     return parser
@@ -173,7 +203,8 @@ def main(argv: list[str] | None = None) -> int:
                                   arguments.drv, arguments.jobs or bench.pool.cores())
             return ecc.run(project, request)
         if arguments.command == "rail":
-            request = rail.Request(arguments.block, arguments.vret, arguments.drv, arguments.jobs or bench.pool.cores())
+            request = rail.Request(arguments.block, arguments.vret, arguments.drv, arguments.jobs or bench.pool.cores(),
+                                   arguments.cells, arguments.engine)
             return rail.run(project, request)
         if arguments.command == "size":
             request = size.Request(arguments.block, arguments.ratio, arguments.wpd, arguments.pu, arguments.length,

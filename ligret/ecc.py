@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-# The rail's draw per cell until the rail is measured, fixed before it is designed.
+# The rail's draw per cell until the rail is measured, fixed before it is designed,
+# and the ceiling of the measured draw.
 RAIL_DRAW_BUDGET_A = 1.5e-12
 REGULATOR_SUPPLY_V = 1.8
 SCHEMES = ("none", "hamming", "limit")
@@ -349,6 +350,30 @@ def _p_by_place(report: dict) -> dict:
     return found
 
 
+def rail_draw(project: Path) -> tuple[float, str, str | None]:
+    """The rail's draw per cell in A, the words that name it, and the rail run that measured it, if one did.
+
+    The measured draw is the worst over the corners of the rail run of ligret rail stbyrail --vret check,
+    shared over the default bank. Without that run the draw is the budget.
+    """
+    from ligret import drv as retention
+    from ligret import rail
+
+    measured = rail.read_rail_run(project)
+    budget = f"the rail-draw budget of {RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell"
+    if measured is None:
+        return RAIL_DRAW_BUDGET_A, f"{budget}, since no rail run runs/{rail.rail_run_id()}/ measured the draw", None
+    cells = retention.DEFAULT_CELLS
+    per_cell = measured.draw_na * 1e-9 / cells
+    where = (f"{measured.draw_na:.2f} nA at {measured.corner} in runs/{measured.run}/ over the default bank of "
+             f"{cells} cells")
+    if per_cell < 0:
+        raise _bad(f"the rail's measured draw, {where}, is negative")
+    if per_cell > RAIL_DRAW_BUDGET_A:
+        raise _bad(f"the rail's measured draw, {where}, is {per_cell * 1e12:.4g} pA per cell, above {budget}")
+    return per_cell, f"the rail's measured draw of {per_cell * 1e12:.3g} pA per cell ({where})", measured.run
+
+
 def _change(saving: float) -> str:
     return f"saves {saving:.1%}" if saving >= 0 else f"costs {-saving:.1%} more"
 
@@ -368,6 +393,7 @@ def run(project: Path, request: Request, out=print) -> int:
         raise _bad(f"--cells {request.cells}: at least one cell")
     if request.workers < 1:
         raise _bad(f"--jobs {request.workers}: at least one worker")
+    draw, draw_words, draw_run = rail_draw(project)
     identifier, command = request.drv_run, None
     if identifier is None:
         try:
@@ -434,8 +460,8 @@ def run(project: Path, request: Request, out=print) -> int:
               f"code: [{code.n},{code.k},3] Hamming, a word survives when at most one of its {code.n} cells fails",
               f"floor: {floor.supply_mv / 1000:.3f} V for {cells} cells (p at most {target:.3g}), set by "
               f"{labels[floor.corner]}",
-              f"P(v): {REGULATOR_SUPPLY_V} V x (cell leakage at v, mean of both states, + the rail-draw budget of "
-              f"{RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell); beside it the paper's form, v x cell leakage",
+              f"P(v): {REGULATOR_SUPPLY_V} V x (cell leakage at v, mean of both states, + {draw_words}); beside it "
+              f"the paper's form, v x cell leakage",
               f"supplies: {grid[0] / 1000:.3f} V to {grid[-1] / 1000:.3f} V in 1 mV steps"]
     studies, csv_rows = {}, [["place", "form", "scheme", "supply_v", "minimum_w_per_bit", "saving", "best"]]
     if not failed:
@@ -445,7 +471,7 @@ def run(project: Path, request: Request, out=print) -> int:
             sweep = sweeps[key]
             try:
                 current = np.array([sweep.mean_current_a()[sweep.index_of(int(mv))] for mv in grid])
-                powers = {"regulated": regulated_power(current), "paper": paper_power(grid, current)}
+                powers = {"regulated": regulated_power(current, draw), "paper": paper_power(grid, current)}
                 studies[key] = {form: study(grid, p_grid[key], power, code, floor.supply_mv)
                                 for form, power in powers.items()}
             except (EccError, leakage.LeakageError) as error:
@@ -486,7 +512,8 @@ def run(project: Path, request: Request, out=print) -> int:
     results = {
         "engine": plan.engine_line.removeprefix("engine: "), "drv_run": identifier, "code": [code.n, code.k],
         "cells": cells, "target": target, "floor_v": floor.supply_mv / 1000, "floor_place": floor.corner,
-        "rail_draw_budget_a": RAIL_DRAW_BUDGET_A, "supplies_v": [int(mv) / 1000 for mv in grid],
+        "rail_draw_budget_a": RAIL_DRAW_BUDGET_A, "rail_draw_a": draw, "rail_draw_run": draw_run,
+        "supplies_v": [int(mv) / 1000 for mv in grid],
         "failed": len(failed),
         "places": {key: {form: {"best": result.best, "reference_w_per_bit": result.reference,
                                 "minima": {scheme: {"supply_v": minimum.supply_mv / 1000, "w_per_bit": minimum.value,

@@ -3,12 +3,17 @@ import math
 import re
 import shlex
 import shutil
+import statistics
+import subprocess
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ligret import bench as benches
 from ligret import drv as retention
+from ligret import ecc
+from ligret import engine as engines
 from ligret import pool
 
 VRET_FILE = Path("blocks/stbyrail/vret.spice")
@@ -25,6 +30,12 @@ MOST_ABOVE_FLOOR_MV = 60
 WINDOW_MV = 20
 DEFAULT_DRV = ("--corners", "tt,ss,ff,sf,fs", "--temps", retention.TEMPERATURE_PLACES, "--mc", "40", "--seed", "7",
                "--netlist", "extracted", "--engine", "own", "--cells", str(retention.DEFAULT_CELLS))
+# The check runs the rail bench on the samples of this row of the rail's
+# sign-off, and seed 1 gives signoff's samples.
+SIGNOFF_FILE = Path("signoff/stbyrail.toml")
+OFFSET_ROW = "rail_offset"
+RAIL_BENCH = "rail"
+RAIL_SEED = 1
 
 
 class BadInput(benches.BadInput):
@@ -34,9 +45,12 @@ class BadInput(benches.BadInput):
 @dataclass(frozen=True)
 class Request:
     block: str
-    vret: str
+    vret: str | None
     drv_run: str | None
     workers: int
+    # Sizing only, without --vret.
+    cells: int | None = None
+    engine: str | None = None
 
 
 @dataclass(frozen=True)
@@ -198,12 +212,268 @@ def auto(project: Path, request: Request, out=print) -> int:
     return 0
 
 
+# THE RAIL'S FIGURES
+@dataclass(frozen=True)
+class RailFigures:
+    errors_mv: dict
+    draws_na: dict
+    offset_corner: str
+    vrail_mv: tuple
+
+    @property
+    def error(self) -> tuple[str, float]:
+        return worst(self.errors_mv)
+
+    @property
+    def draw(self) -> tuple[str, float]:
+        return worst(self.draws_na)
+
+    @property
+    def offset_mv(self) -> float:
+        return three_sigma(self.vrail_mv)
+
+    @property
+    def sum_mv(self) -> float:
+        return self.error[1] + self.offset_mv
+
+
+def worst(by_corner: dict) -> tuple[str, float]:
+    """The corner of the largest value and that value. A tie goes to the corner named first."""
+    corner = max(by_corner, key=by_corner.get)
+    return corner, by_corner[corner]
+
+
+def three_sigma(values) -> float:
+    """Three times the sample standard deviation, as signoff takes it."""
+    return 3 * statistics.stdev(values)
+
+
+def draw_budget_na(cells: int) -> float:
+    return ecc.RAIL_DRAW_BUDGET_A * cells * 1e9
+
+
+def rail_run_id() -> str:
+    return f"rail-{RAIL_BLOCK}-vret-check-seed{RAIL_SEED}"
+
+
+def offset_sampling(project: Path) -> tuple[str, int]:
+    """The corner and the sample count of the rail's mismatch row in the rail's sign-off."""
+    try:
+        rows = tomllib.loads((project / SIGNOFF_FILE).read_text()).get("spec", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BadInput(f"{SIGNOFF_FILE}: unreadable ({error})") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == OFFSET_ROW]
+    if len(found) != 1:
+        raise BadInput(f"{SIGNOFF_FILE}: {len(found)} rows named {OFFSET_ROW}, where the check takes its samples "
+                       f"from one")
+    corners, samples = found[0].get("corners"), found[0].get("samples")
+    if (found[0].get("figure") != f"{RAIL_BENCH}.vrail_mv" or found[0].get("statistic") != "3sigma"
+            or not isinstance(corners, list) or len(corners) != 1 or not isinstance(corners[0], str)
+            or isinstance(samples, bool) or not isinstance(samples, int) or samples < 2):
+        raise BadInput(f"{SIGNOFF_FILE}: row {OFFSET_ROW} is not the 3sigma of {RAIL_BENCH}.vrail_mv over 2 or more "
+                       f"samples at one corner")
+    return corners[0], samples
+
+
+def _figure(outcome, name: str) -> tuple[float | None, str | None]:
+    value = outcome.figures.get(name) if isinstance(outcome.figures, dict) else None
+    if value is None:
+        return None, f"{outcome.job.label}: no {name}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return None, f"{outcome.job.label}: {name} {value!r} is not a finite number"
+    return float(value), None
+
+
+def rail_figures(outcomes, corners, offset_corner: str, samples: int) -> tuple[RailFigures, list[str]]:
+    """Error and draw by corner and vrail_mv by sample, and what keeps them from being judged."""
+    wrong = [] if corners else ["no corner to run the rail at"]
+    errors, draws, vrail = {}, {}, []
+    for corner in corners:
+        here = [outcome for outcome in outcomes if outcome.job.sample is None and outcome.job.corner == corner]
+        if len(here) != 1:
+            wrong.append(f"{len(here)} runs without mismatch at {corner}, where the check needs one")
+        elif here[0].error:
+            wrong.append(f"{here[0].job.label}: {here[0].error}")
+        else:
+            for name, found in (("error_mv", errors), ("draw_na", draws)):
+                value, problem = _figure(here[0], name)
+                if problem:
+                    wrong.append(problem)
+                else:
+                    found[corner] = value
+    sampled = [outcome for outcome in outcomes if outcome.job.sample is not None]
+    if (sorted(outcome.job.sample for outcome in sampled) != list(range(1, samples + 1))
+            or any(outcome.job.corner != offset_corner for outcome in sampled)):
+        wrong.append(f"{len(sampled)} mismatch runs, where the check needs samples 1 to {samples} at {offset_corner}")
+    for outcome in sampled:
+        if outcome.error:
+            wrong.append(f"{outcome.job.label}: {outcome.error}")
+            continue
+        value, problem = _figure(outcome, "vrail_mv")
+        if problem:
+            wrong.append(problem)
+        else:
+            vrail.append(value)
+    if not wrong and len(set(vrail)) == 1:
+        wrong.append(f"all {len(vrail)} samples at {offset_corner} give vrail_mv {vrail[0]:g} mV, so the mismatch "
+                     f"does not act")
+    return RailFigures(errors, draws, offset_corner, tuple(vrail)), wrong
+
+
+def judge_rail(floor_mv: int, vret_mv: int, figures: RailFigures, cells: int) -> list[str]:
+    """What is wrong with the rail's figures against the allowance, Vret and the rail-draw budget, or nothing."""
+    wrong = []
+    corner, error = figures.error
+    total = figures.sum_mv
+    if total > RAIL_ERROR_ALLOWANCE_MV:
+        wrong.append(f"the rail's worst error {error:.2f} mV at {corner} plus its 3-sigma offset "
+                     f"{figures.offset_mv:.2f} mV at {figures.offset_corner} is {total:.2f} mV, over the "
+                     f"{RAIL_ERROR_ALLOWANCE_MV} mV rail-error allowance")
+    if vret_mv < floor_mv + total + NOISE_MARGIN_MV:
+        wrong.append(f"Vret {vret_mv} mV lies below the floor {floor_mv} mV plus the rail's {total:.2f} mV and the "
+                     f"{NOISE_MARGIN_MV} mV noise margin ({floor_mv + total + NOISE_MARGIN_MV:.2f} mV)")
+    corner, draw = figures.draw
+    if draw > draw_budget_na(cells):
+        wrong.append(f"the rail's worst draw {draw:.2f} nA at {corner} exceeds the rail-draw budget of "
+                     f"{draw_budget_na(cells):.2f} nA ({ecc.RAIL_DRAW_BUDGET_A * 1e12:g} pA per cell for {cells} "
+                     f"cells)")
+    return wrong
+
+
+def rail_lines(figures: RailFigures, cells: int, complete: bool) -> list[str]:
+    lines = []
+    for name, by_corner, unit in (("error_mv", figures.errors_mv, "mV"), ("draw_na", figures.draws_na, "nA")):
+        if by_corner:
+            lines.append(f"{name} by corner: " + ", ".join(f"{corner} {value:.2f}" for corner, value in
+                                                          by_corner.items()) + f" {unit}")
+    if len(figures.vrail_mv) > 1:
+        lines.append(f"vrail_mv over {len(figures.vrail_mv)} samples at {figures.offset_corner} (seed {RAIL_SEED}): "
+                     f"mean {statistics.fmean(figures.vrail_mv):.2f} mV, 3 sigma {figures.offset_mv:.2f} mV")
+    if complete:
+        (error_corner, error), (draw_corner, draw) = figures.error, figures.draw
+        lines += [f"worst error: {error:.2f} mV at {error_corner}",
+                  f"3-sigma offset: {figures.offset_mv:.2f} mV at {figures.offset_corner}",
+                  f"worst error plus 3-sigma offset: {figures.sum_mv:.2f} mV against the {RAIL_ERROR_ALLOWANCE_MV} mV "
+                  f"rail-error allowance",
+                  f"worst draw: {draw:.2f} nA at {draw_corner} against the rail-draw budget of "
+                  f"{draw_budget_na(cells):.2f} nA ({cells} cells)"]
+    return lines
+
+
+def _written(value) -> str:
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return benches.number(value)
+    return "" if value is None else str(value)
+
+
+def check_rail(project: Path, committed: VretFile, cells: int, workers: int, out=print, corners=(),
+               sampling: tuple[str, int] | None = None) -> tuple[RailFigures, list[str]]:
+    """Run the rail bench at CORNERS (the datasheet's by default) and on SAMPLING, a corner and a sample count
+    (the rail's mismatch row by default), write runs/RUNID/ and print the rail's figures; the figures and what
+    is wrong with them."""
+    started = time.monotonic()
+    offset_corner, count = sampling or offset_sampling(project)
+    request = benches.Request(RAIL_BLOCK, RAIL_BENCH, tuple(corners), "own", None, RAIL_SEED, None, None, workers)
+    sheet, bench, _, jobs, corners, vdd, temperature = benches.prepare(project, request)
+    chosen = engines.OwnEngine(sheet, bench, "the check's engine, with fixed seeds")
+    if offset_corner not in bench.corners:
+        raise BadInput(f"{SIGNOFF_FILE}: row {OFFSET_ROW} runs at {offset_corner}, a corner the rail bench lacks")
+    jobs += engines.make_jobs((offset_corner,), vdd, temperature, count, RAIL_SEED, (), len(jobs) + 1)
+    identifier = rail_run_id()
+    scratch = project / "build" / "runs" / identifier
+    if scratch.exists():
+        shutil.rmtree(scratch)
+    progress = pool.Progress(f"ligret rail {RAIL_BLOCK} --vret check, rail bench", len(jobs))
+    try:
+        outcomes = pool.run(chosen, jobs, scratch, workers, progress)
+    except (engines.EngineError, subprocess.TimeoutExpired, OSError) as error:
+        outcomes = [engines.Outcome(job, error=f"the own engine could not prepare the bench: {error}") for job in jobs]
+    figures, wrong = rail_figures(outcomes, corners, offset_corner, count)
+    complete = not wrong
+    if complete:
+        wrong = judge_rail(committed.floor_mv, committed.vret_mv, figures, cells)
+    seconds = time.monotonic() - started
+    # The own engine takes a corner as a section of the kit's combined library,
+    # whose process corners hold typical resistors and capacitors.
+    lines = [f"rail bench: {RAIL_BLOCK} {RAIL_BENCH} on the schematic, {chosen.line}, {vdd:g} V, {temperature:g} C, "
+             f"Vret {committed.vret_mv} mV and floor {committed.floor_mv} mV from {VRET_FILE}",
+             f"rail corners: {', '.join(corners)} with typical resistors and capacitors, and {count} mismatch samples "
+             f"at {offset_corner} (seed {RAIL_SEED})"]
+    lines += rail_lines(figures, cells, complete)
+    failed = [outcome for outcome in outcomes if outcome.error]
+    lines.append(f"rail runs: {len(outcomes)} on {workers} workers in {seconds:.0f} s, failed: {len(failed)}, "
+                 f"report: runs/{identifier}/")
+    report = {
+        "command": f"ligret rail {RAIL_BLOCK} --vret check", "engine": chosen.line.removeprefix("engine: "),
+        "block": RAIL_BLOCK, "bench": RAIL_BENCH, "netlist": "schematic", "vdd": vdd, "temperature": temperature,
+        "vret_run": committed.run, "vret_mv": committed.vret_mv, "floor_mv": committed.floor_mv,
+        "corners": list(corners), "offset_corner": offset_corner, "samples": count, "seed": RAIL_SEED,
+        "cells": cells, "allowance_mv": RAIL_ERROR_ALLOWANCE_MV, "noise_margin_mv": NOISE_MARGIN_MV,
+        "draw_budget_na": draw_budget_na(cells), "errors_mv": figures.errors_mv, "draws_na": figures.draws_na,
+        "vrail_mv": list(figures.vrail_mv), "runs": len(outcomes), "failed": len(failed), "wrong": wrong,
+        "results": [{"run": outcome.job.index, "corner": outcome.job.corner, "section": outcome.job.section,
+                     "sample": outcome.job.sample, "ngspice_seed": outcome.job.seed, "error": outcome.error,
+                     "figures": outcome.figures} for outcome in outcomes],
+    }
+    if complete:
+        report.update({"worst_error_mv": figures.error[1], "worst_error_corner": figures.error[0],
+                       "offset_3sigma_mv": figures.offset_mv, "sum_mv": figures.sum_mv,
+                       "worst_draw_na": figures.draw[1], "worst_draw_corner": figures.draw[0]})
+    rows = [["run", "corner", "section", "sample", "ngspice_seed", "error", *bench.figures]]
+    rows += [[outcome.job.index, outcome.job.corner, outcome.job.section, outcome.job.sample or "", outcome.job.seed,
+              outcome.error or "", *[_written(outcome.figures.get(name)) for name in bench.figures]]
+             for outcome in outcomes]
+    benches.publish(project / "runs", identifier, chosen.line, rows, report, lines)
+    for line in lines:
+        out(line)
+    return figures, wrong
+
+
+@dataclass(frozen=True)
+class RailDraw:
+    run: str
+    corner: str
+    draw_na: float
+
+
+def read_rail_run(project: Path) -> RailDraw | None:
+    """The worst draw_na over the corners of the check's rail run, None when there is no such run, or BadInput."""
+    identifier = rail_run_id()
+    shown = f"runs/{identifier}/results.json"
+    path = project / shown
+    if not path.is_file():
+        return None
+    try:
+        report = json.loads(path.read_text())
+        corners, results = report["corners"], report["results"]
+        if not isinstance(corners, list) or not corners or not isinstance(results, list):
+            raise ValueError("no corners or no runs")
+        draws = {}
+        for corner in corners:
+            here = [result for result in results if result["corner"] == corner and result["sample"] is None]
+            if len(here) != 1:
+                raise ValueError(f"{len(here)} runs without mismatch at {corner}")
+            if here[0]["error"]:
+                raise ValueError(f"the run at {corner} failed: {here[0]['error']}")
+            value = here[0]["figures"]["draw_na"]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"draw_na {value!r} at {corner} is not a finite number")
+            draws[corner] = float(value)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BadInput(f"{shown}: no worst draw_na over its corners ({type(error).__name__}: {error}); "
+                       f"ligret rail {RAIL_BLOCK} --vret check writes it") from None
+    corner, draw = worst(draws)
+    return RailDraw(identifier, corner, draw)
+
+
 # --VRET CHECK
 def check(project: Path, request: Request, out=print) -> int:
-    """Recompute the floor that vret.spice names and compare whole millivolts; 0 when both agree."""
+    """Recompute the floor that vret.spice names and compare whole millivolts, then judge the rail's error,
+    offset and draw on its bench; 0 when all hold."""
     started = time.monotonic()
     path = project / VRET_FILE
     committed = read_vret(path, VRET_FILE)
+    sampling = offset_sampling(project)
     drv = retention.parse_command(shlex.split(committed.command), request.workers)
     plan = retention.prepare(project, drv)
     identifier = retention.run_id(drv, plan)
@@ -241,11 +511,16 @@ def check(project: Path, request: Request, out=print) -> int:
             wrong.append(f"floor {floor.floor_mv} mV recomputed against {committed.floor_mv} mV in {VRET_FILE}")
         wrong += judge_vret(floor.floor_mv, committed.vret_mv)
     out(f"recomputation: {len(outcomes)} hold runs on {workers} workers in {seconds:.0f} s")
+    figures, rail_wrong = check_rail(project, committed, drv.cells, workers, out, sampling=sampling)
+    wrong += rail_wrong
     if wrong:
         for line in wrong:
             out(f"vret check failed: {line}")
         return 1
-    out(f"vret check passed: floor {committed.floor_mv} mV and Vret {committed.vret_mv} mV agree with {VRET_FILE}")
+    out(f"vret check passed: floor {committed.floor_mv} mV and Vret {committed.vret_mv} mV agree with {VRET_FILE}, "
+        f"the rail's worst error plus 3-sigma offset of {figures.sum_mv:.2f} mV lies within the "
+        f"{RAIL_ERROR_ALLOWANCE_MV} mV allowance and its worst draw of {figures.draw[1]:.2f} nA within the "
+        f"rail-draw budget of {draw_budget_na(drv.cells):.2f} nA")
     return 0
 
 
@@ -254,6 +529,12 @@ def run(project: Path, request: Request, out=print) -> int:
         raise BadInput(f"unknown block {request.block}: ligret rail serves {RAIL_BLOCK}")
     if request.workers < 1:
         raise BadInput(f"--jobs {request.workers}: at least one worker")
+    if request.vret is None:
+        # railsize reads vret.spice through this module, so it comes in here.
+        from ligret import railsize
+        return railsize.run(project, request, out)
+    if request.cells is not None or request.engine is not None:
+        raise BadInput("--cells and --engine go with sizing, without --vret")
     if request.vret == "auto":
         return auto(project, request, out)
     if request.vret == "check":

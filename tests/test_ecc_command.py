@@ -64,10 +64,39 @@ def test_the_study_runs_on_a_drv_run_and_writes_its_report(study_run):
     for name in ("results.json", "report.txt", "p_of_v.png", "curves-regulated-tt@27.png", "curves-paper-tt@27.png"):
         assert (folder / name).is_file(), name
     report = json.loads((folder / "results.json").read_text())
+    # No rail run measured the draw in the copy, so P(v) takes the budget.
+    assert ("P(v): 1.8 V x (cell leakage at v, mean of both states, + the rail-draw budget of 1.5 pA per cell, since "
+            "no rail run runs/rail-stbyrail-vret-check-seed1/ measured the draw); beside it the paper's form, v x cell "
+            "leakage") in lines
+    assert report["rail_draw_a"] == 1.5e-12 and report["rail_draw_run"] is None
     regulated = report["places"]["tt@27"]["regulated"]["minima"]
     # The uncoded least lies at or below the floor, since its power falls with v.
     assert 0.2 <= regulated["none"]["supply_v"] <= 0.37
     assert regulated["limit"]["w_per_bit"] <= regulated["none"]["w_per_bit"]
+
+
+def test_with_a_rail_run_the_study_takes_the_measured_draw(tmp_path, study_run):
+    from test_rail_check import rail_run
+
+    project = project_copy(tmp_path)
+    drv_run(project)
+    rail_run(project)
+    result = ligret(project, "ecc", "cell6t", "--code", "31,26", "--vmin", "0.2", "--vmax", "0.8", "--drv", RUN,
+                    "--jobs", "1")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert ("P(v): 1.8 V x (cell leakage at v, mean of both states, + the rail's measured draw of 0.286 pA per cell "
+            "(18.77 nA at fs in runs/rail-stbyrail-vret-check-seed1/ over the default bank of 65536 cells)); beside "
+            "it the paper's form, v x cell leakage") in result.stdout.splitlines()
+    measured = json.loads((project / "runs" / STUDY_FOLDER / "results.json").read_text())
+    assert measured["rail_draw_a"] == pytest.approx(18.7717e-9 / 65536, rel=1e-12)
+    assert measured["rail_draw_run"] == "rail-stbyrail-vret-check-seed1"
+    # At the floor p is below 1.6e-8, so no coding's power per useful bit there moves by 1.8 V times the change of
+    # draw, within 1e-6 of itself.
+    budget = json.loads((study_run[0] / "runs" / STUDY_FOLDER / "results.json").read_text())
+    moved = (budget["places"]["tt@27"]["regulated"]["reference_w_per_bit"]
+             - measured["places"]["tt@27"]["regulated"]["reference_w_per_bit"])
+    assert moved == pytest.approx(1.8 * (1.5e-12 - 18.7717e-9 / 65536), rel=1e-6)
+    assert measured["places"]["tt@27"]["paper"] == budget["places"]["tt@27"]["paper"]
 
 
 # A second computation of the study's figures, in plain Python from the same leakage sweep and p(v): the

@@ -8,6 +8,7 @@ import pytest
 
 from ligret import rail
 from test_cli import project_copy, runs_snapshot
+from test_rail_check import fake_pool
 
 ROOT = Path(__file__).resolve().parent.parent
 LIGRET = Path(sys.executable).parent / "ligret"
@@ -83,31 +84,54 @@ def small_project(tmp_path, text):
     return project
 
 
-def test_the_check_passes_a_fresh_vret_and_fails_a_stale_one(tmp_path):
+def check(project):
+    """The check in PROJECT on 2 workers, its status and its output."""
+    lines = []
+    status = rail.check(project, rail.Request("stbyrail", "check", None, 2), lines.append)
+    return status, "\n".join(lines)
+
+
+# The floor's cases fake the rail bench's runs with good figures, since the rail
+# sits at 480 mV and the small run's Vret is 350 mV. tests/test_rail_check.py
+# runs the rail bench.
+def test_the_check_passes_a_fresh_vret_and_fails_a_stale_one(tmp_path, monkeypatch):
+    fake_pool(monkeypatch)
     project = small_project(tmp_path, vret_text())
-    fresh = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
-    assert fresh.returncode == 0, fresh.stdout + fresh.stderr
-    assert "vret check passed: floor 300 mV and Vret 350 mV" in fresh.stdout
-    assert "hold butterflies from 280 mV to 320 mV, 5 runs" in fresh.stdout
-    assert "recomputation: 5 hold runs on 2 workers in" in fresh.stdout
+    status, fresh = check(project)
+    assert status == 0, fresh
+    assert "vret check passed: floor 300 mV and Vret 350 mV" in fresh
+    assert "hold butterflies from 280 mV to 320 mV, 5 runs" in fresh
+    assert "recomputation: 5 hold runs on 2 workers in" in fresh
+    assert "worst error plus 3-sigma offset: 8.48 mV against the 30 mV rail-error allowance" in fresh
     # A resized cell would leave a floor 10 mV off; so does an edited file.
     (project / rail.VRET_FILE).write_text(vret_text(floor="0.310", vret="0.360"))
-    stale = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
-    assert stale.returncode == 1
-    assert "vret check failed: floor 300 mV recomputed against 310 mV" in stale.stdout
+    status, stale = check(project)
+    assert status == 1
+    assert "vret check failed: floor 300 mV recomputed against 310 mV" in stale
     (project / rail.VRET_FILE).write_text(vret_text(vret="0.340"))
-    low = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
-    assert low.returncode == 1 and "Vret 340 mV is not the floor 300 mV" in low.stdout
+    status, low = check(project)
+    assert status == 1 and "Vret 340 mV is not the floor 300 mV" in low
+
+
+def test_the_check_fails_on_the_rail_alone(tmp_path, monkeypatch):
+    fake_pool(monkeypatch, lambda job, figures: figures.update(error_mv=27.6) if job.corner == "ff" else None)
+    status, output = check(small_project(tmp_path, vret_text()))
+    assert status == 1
+    failures = [line for line in output.splitlines() if line.startswith("vret check failed:")]
+    assert failures == ["vret check failed: the rail's worst error 27.60 mV at ff plus its 3-sigma offset 2.48 mV at "
+                        "tt is 30.08 mV, over the 30 mV rail-error allowance",
+                        "vret check failed: Vret 350 mV lies below the floor 300 mV plus the rail's 30.08 mV and the "
+                        "20 mV noise margin (350.08 mV)"], output
 
 
 @pytest.mark.parametrize("floor, vret, message", [
     ("0.200", "0.250", "the floor lies above 220 mV"),
     ("0.400", "0.450", "so the floor lies at or below it"),
 ])
-def test_the_check_fails_a_floor_far_off_the_recomputed_one(tmp_path, floor, vret, message):
-    project = small_project(tmp_path, vret_text(floor=floor, vret=vret))
-    result = ligret(project, "rail", "stbyrail", "--vret", "check", "--jobs", "2")
-    assert result.returncode == 1 and message in result.stdout, result.stdout
+def test_the_check_fails_a_floor_far_off_the_recomputed_one(tmp_path, monkeypatch, floor, vret, message):
+    fake_pool(monkeypatch)
+    status, output = check(small_project(tmp_path, vret_text(floor=floor, vret=vret)))
+    assert status == 1 and message in output, output
 
 
 @pytest.mark.parametrize("text, message", [

@@ -1,0 +1,5 @@
+* A Vret that needs more ladder segments than the bound, for tests/test_railsize.py.
+* run: drv-cell6t-tt@27+ss@27+ff@27+sf@27+fs@27+tt@-40+ss@-40+sf@-40+ff@125+fs@125-extracted-own-mc40-seed7
+* command: ligret drv cell6t --corners tt,ss,ff,sf,fs --temps tt@-40,ss@-40,sf@-40,ff@125,fs@125 --mc 40 --seed 7 --netlist extracted --engine own --cells 65536
+.param vret_floor=0.650
+.param vret=0.700

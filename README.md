@@ -8,7 +8,7 @@ off three drawn blocks: the bitcell `cell6t`, a 16x16 array and a standby rail.
 
 Today the repository holds `cell6t` (schematic, Magic layout, benches, CACE datasheet and its sign-off),
 `array16x16` (schematic, Magic layout, the pattern and retention bench, CACE datasheet and its sign-off) and
-the `ligret` commands `bench`, `size`, `drv`, `ecc` and `rail --vret`. The other commands and the rail's
+the `ligret` commands `bench`, `size`, `drv`, `ecc` and `rail`. The other commands and the rail's
 circuit are listed as not built in `signoff/pending`.
 
 ## Set-up and use
@@ -92,8 +92,10 @@ RUNID`, by default the run that `blocks/stbyrail/vret.spice` names), runs the le
 current of each stored state against supply, 1 mV steps) at each place of that run on its netlist and
 engine, and prints per place the supply that minimises the power per useful bit with no coding, with the
 Hamming code and at the fundamental limit, its minimum and the saving against no coding at the floor. P(v)
-is 1.8 V times the whole current per cell, the rail-draw budget of 1.5 pA per cell included, and the
-paper's form, v times the cell current, is printed beside it. doc/ecc.md gives the study for our cell.
+is 1.8 V times the whole current per cell, the rail's draw included. The draw is the worst over the corners
+of the rail run of `ligret rail stbyrail --vret check` over 65,536 cells, or without that run the rail-draw
+budget of 1.5 pA per cell, and a measured draw above the budget fails. The paper's form, v times the cell
+current, is printed beside it. doc/ecc.md gives the study for our cell.
 When the drv run is missing, the command exits 2 and names the command that makes it (the one that
 `blocks/stbyrail/vret.spice` records) and `--drv RUNID`.
 
@@ -101,8 +103,33 @@ When the drv run is missing, the command exits 2 and names the command that make
 extracted cell through the own engine (`--drv RUNID`, by default the run of the command that `ligret rail
 --help` names): Vret is the floor plus the rail-error allowance and the noise margin, rounded up to 10 mV.
 `ligret rail stbyrail --vret check`, which CI runs, repeats that run's hold butterflies within 20 mV of the
-committed floor and fails unless the recomputed floor and Vret agree in whole millivolts. The leak bench
-includes the file and prints `ratio_vret` for the stretch row `leak_ratio`.
+committed floor. It then runs the rail bench through the own engine at the five process corners (with typical
+resistors and capacitors) and on the mismatch samples of the row `rail_offset` of `signoff/stbyrail.toml` at
+tt (seed 1, signoff's samples), and prints the worst `error_mv` over the corners, the 3 sigma of `vrail_mv`
+over the samples, their sum and the worst `draw_na`. It fails unless the recomputed floor and Vret agree in
+whole millivolts, the sum stays within the 30 mV rail-error allowance, Vret lies at or above the floor plus
+the sum and the 20 mV noise margin, and the worst draw stays within the rail-draw budget of 1.5 pA per cell
+for the drv run's cells. A failed run or a missing figure fails it too. The rail's figures go to
+`runs/rail-stbyrail-vret-check-seed1/`, where `ligret ecc` reads the draw. The leak bench includes the file
+and prints `ratio_vret` for the stretch row `leak_ratio`.
+
+`ligret rail stbyrail` without `--vret` sizes the rail for the Vret of `blocks/stbyrail/vret.spice` and a
+bank of `--cells` cells (65,536 by default). A DC point of the rail at tt, 27 C and 1.8 V, loaded by the
+bank's standby current at Vret as a resistor, measures the reference. The ladder takes the least even lower
+leg, with the even upper leg nearest the ratio, that draws at most 6 nA at Vret (325 ohm per square) and
+puts the rail within 5 mV of Vret. The header takes the fewest fingers that carry the bank's active current
+at fs, 125 C and 1.62 V with the rail at 90% of VDD or more, from one finger's current at that drop and one
+extracted cell's current with its bit lines at the supply. The amplifier takes the widest tail of 4, 2 and
+1 um whose rail bench at tt draws at most the 25 nA design target. A DC point with all three sizes confirms
+the rail within 5 mV of Vret. The command then writes the sizes into `blocks/stbyrail/params.tcl`, leaving
+its other lines as they are, runs `make blocks/stbyrail/netlist/stbyrail.spice
+blocks/stbyrail/benches/rail.sp`, and runs the rail bench at the datasheet's corners through the default
+engine or `--engine`, with signoff's mismatch samples (seed 1) where a row asks for them. It prints the
+figures and the rows of `signoff/stbyrail.toml` and its limits file, writes
+`runs/rail-stbyrail-size-cellsN-ENGINE/` and exits 1 when a binding row at 27 C is missed. A missing or
+garbled vret.spice, `--cells` below 1, a Vret closer to the reference than twice the band's half-width and
+30 mV (a halved upper leg would then stay near the band) and a Vret that needs more than 128 segments are
+bad input, which exits 2 and leaves `params.tcl` and `runs/` as they were.
 
 `make performance` writes `doc/performance.md`: the drv bench at 40 samples through each engine,
 `ligret size cell6t` at its defaults on 2 cores, and `ligret drv` at 40 samples and 5 corners through each
