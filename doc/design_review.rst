@@ -128,7 +128,9 @@ yet says so, and ``signoff/pending`` holds that part.
        halved-resistor fault cannot be caught.
      - breaks CI
      - The ladder has two legs of series segments, and the two faults halve a whole leg.
-     - Not built yet (pending ``stbyrail``, ``stbyrail:faults``).
+     - The faults ``ladder_upper_halved`` and ``ladder_lower_halved`` of ``signoff/stbyrail.toml`` halve the
+       upper (66 to 33 segments) and the lower leg (26 to 13) and fail ``rail_band`` through its figure
+       (doc/stbyrail.md).
    * - R14
      - ``ecc`` runs before any rail exists, and leaving the rail's draw out of P(v) can understate P at Vret
        by up to 4 times.
@@ -137,7 +139,9 @@ yet says so, and ``signoff/pending`` holds that part.
        when the measured draw exceeds it. ``drv`` computes p(v) and the floor.
      - ``ligret drv`` computes p(v) and the floor (doc/drv.md). ``ligret ecc`` holds the budget in P(v)
        (``test_rail_draw_enters_the_power`` in ``tests/test_ecc.py``).
-       The measured draw against the budget waits for the rail (pending ``ligret:rail``, ``stbyrail``).
+       ``ligret rail stbyrail --vret check`` fails when the rail's worst draw exceeds the budget
+       (``tests/test_rail_check.py``), the own row ``rail_draw`` holds it in the rail's sign-off, and
+       ``ligret ecc`` takes the measured draw from the check's run and names it (``tests/test_ecc_command.py``).
    * - R15
      - Nothing checks the floor's arithmetic once CI only repeats the tool's own run.
      - breaks CI
@@ -170,14 +174,18 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks a binding row
      - The ladder divides a node that does not follow VDD, and own rows hold the band at -40 C and 125 C
        with VDD at 1.62 V and 1.98 V.
-     - Not built yet (pending ``stbyrail``).
+     - The ladder divides the rail back to a threshold-difference reference of about 0.14 V. The own row
+       ``rail_band_crossings`` runs at tt at both temperatures and both supplies. It holds at -40 C and misses
+       at 125 C, where the loop is unstable at the bank's load (pending
+       ``stbyrail:spec:rail_band_crossings/schematic``, doc/stbyrail.md).
    * - R18
      - At 1.62 V and -40 C the bank leaks only 29 to 46 nA, so a rail that draws its whole 98 nA budget costs
        more than it saves.
      - breaks a command
      - The budget stays the ceiling for P(v), the rail's design target is at most 25 nA, and a stretch row
        prints the standby ratio at the 1.62 V crossings.
-     - Not built yet (pending ``stbyrail``, ``ligret:rail``).
+     - The rail draws 16.5 to 22.4 nA at the five corners (own row ``rail_draw``), and the stretch row
+       ``standby_ratio_crossings`` gives 0.47 at -40 C and 1.62 V (doc/stbyrail.md).
    * - R19
      - Fourteen row runs of the array plus fourteen for faults that repeat whole rows take 39 to 46 minutes
        on 2 cores against the array's 25.
@@ -194,25 +202,31 @@ yet says so, and ``signoff/pending`` holds that part.
        1.1 s at -40 C.
      - breaks a binding row
      - The floor side of the band holds over the whole sequence, the upper side from the first entry.
-     - Not built yet (pending ``stbyrail``).
+     - The rail bench runs active, standby and active again and prints ``entry_ms``. The upper side and the
+       error are taken over the second half of the time from entry to the end of standby, since the rail
+       enters at the band's upper edge (doc/stbyrail.md). The ladder's current brings the rail into the band
+       in 43 ms at tt, -40 C and 1.62 V (``ligret bench stbyrail rail --engine own``).
    * - R21
      - The extracted array as the rail's load makes the rail's runs take hours at -40 C.
      - breaks CI
      - The bank is one extracted cell mirrored 65,535 times, and the array-loaded run is made once outside
        CI and compared at one point.
-     - Not built yet (pending ``stbyrail``).
+     - The bank is two extracted cells, one per state, each mirrored 32,767 times. The array-loaded
+       comparison comes with the rail's layout.
    * - R22
      - In standby the bit lines carry 11 to 79% of a cell's current at 0.48 V, so a mirror of the VDD pin
        alone is up to 5 times too light.
      - breaks a binding row
      - The load cell's bit lines are tied to the rail and the mirror copies the sum of its VDD, BL and BLB
        currents.
-     - Not built yet (pending ``stbyrail``).
+     - ``tests/test_stbyrail_load.py`` compares the bench's bank at tt (11.2 nA at 476 mV) with 65,536
+       times the leak bench's cell at Vret, within 3%.
    * - R23
      - A ladder dividing a node near Vret hides the halved upper leg inside the band.
      - breaks CI
      - Both ladder faults land at least 30 mV outside the band.
-     - Not built yet (pending ``stbyrail:faults``).
+     - The ladder divides the rail back to a reference of about 0.14 V, so the halved legs put the rail near
+       0.31 V and 0.83 V, and both faults are caught in the rail's sign-off.
 
 Second review
 -------------

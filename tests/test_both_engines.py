@@ -57,13 +57,13 @@ def test_the_own_engine_hands_the_hold_window_over_in_volts(tmp_path):
 
 
 # EVERY BENCH THROUGH BOTH ENGINES
-def run_once(kind, sheet, bench, folder):
+def run_once(kind, sheet, bench, folder, job=JOB):
     if kind == "own":
         runner = engine.OwnEngine(sheet, bench, "test")
     else:
         runner = engine.CaceEngine(sheet, bench, engine.cace_status()[0])
     runner.prepare(folder)
-    [outcome] = runner.run_chunk([JOB], folder, lambda: None)
+    [outcome] = runner.run_chunk([job], folder, lambda: None)
     return outcome
 
 

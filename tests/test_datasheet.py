@@ -155,7 +155,7 @@ RAIL_LOCKED = ROOT / "signoff" / "stbyrail.limits.toml"
 
 def test_the_rail_datasheet_rows_are_the_locked_rows():
     sheet = datasheet.parse(RAIL_SHEET, "stbyrail")
-    assert set(sheet.benches) == {"rail"}
+    assert set(sheet.benches) == {"rail", "step"}
     assert differences(sheet, RAIL_LOCKED.read_text()) == []
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ligret import datasheet, engine
+import test_both_engines as both_engines
 from test_cli import cace_or_fail, ligret
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,14 +20,7 @@ ENGINES = ("own", "cace")
 
 
 def run_once(kind, sheet, folder):
-    bench = sheet.bench("rail")
-    if kind == "own":
-        runner = engine.OwnEngine(sheet, bench, "test")
-    else:
-        runner = engine.CaceEngine(sheet, bench, engine.cace_status()[0])
-    runner.prepare(folder)
-    [outcome] = runner.run_chunk([JOB], folder, lambda: None)
-    return outcome
+    return both_engines.run_once(kind, sheet, sheet.bench("rail"), folder, JOB)
 
 
 def through_both(sheet, folder):

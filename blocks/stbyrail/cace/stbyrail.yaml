@@ -68,6 +68,13 @@ tools:
       variables: [band_mv, error_mv, standby_ratio, draw_na, entry_ms, return_us, vrail_mv, bank_standby_na,
                   bank_active_na]
       spiceinit_path: cace/spiceinit
+  step: &step_tool
+    ngspice:
+      template: tb_step.sch
+      format: ascii
+      suffix: .data
+      variables: [vstep_mv, dip_mv, overshoot_mv, rise_mv, settle_us, step_na, bank_na]
+      spiceinit_path: cace/spiceinit
 
 # One parameter a bench. The rows of the specification on that bench's
 # figures are the bench's spec entries and its `rows` list.
@@ -128,3 +135,45 @@ parameters:
       - {name: rail_band, figure: rail.band_mv, min: 0, unit: mV}
       - {name: standby_ratio, figure: rail.standby_ratio, max: 1.0, unit: x}
       - {name: rail_error, figure: rail.error_mv, max: 20, unit: mV, stretch: true}
+  step:
+    display: Step response of the rail
+    description: >-
+      1 ms in standby from the regulated rail, with the bank of the rail parameter, then 2 ms of a load step
+      from VRAIL to VSS of half the bank's current and at least 20 nA, with 1 us edges, and 2 ms after it
+    tool: *step_tool
+    spec:
+      vstep_mv:
+        display: Rail before the step
+        unit: mV
+        typical:
+          value: any
+      dip_mv:
+        display: Largest dip of the rail after the step up
+        unit: mV
+        typical:
+          value: any
+      overshoot_mv:
+        display: Overshoot of the rail past its final value after the dip
+        unit: mV
+        typical:
+          value: any
+      rise_mv:
+        display: Largest rise of the rail after the step down
+        unit: mV
+        typical:
+          value: any
+      settle_us:
+        display: Time from the step up to the rail within 1 mV of its final value
+        unit: us
+        typical:
+          value: any
+      step_na:
+        display: Height of the load step
+        unit: nA
+        typical:
+          value: any
+      bank_na:
+        display: Bank current just before the step
+        unit: nA
+        typical:
+          value: any

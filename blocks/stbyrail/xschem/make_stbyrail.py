@@ -63,8 +63,8 @@ def sections(p: dict) -> list:
         ("amplifier", [("PT", "pfet_01v8", "tail pbi VDD VDD", p["tail_w"], 8),
                        ("PI1", "pfet_01v8", "a ref tail VDD", 32, 16),
                        ("PI2", "pfet_01v8", "o fb tail VDD", 32, 16),
-                       ("NL1", "nfet_01v8", "a a VSS VSS", 8, 16),
-                       ("NL2", "nfet_01v8", "o a VSS VSS", 8, 16)]),
+                       ("NL1", "nfet_01v8", "a a VSS VSS", 16, 4),
+                       ("NL2", "nfet_01v8", "o a VSS VSS", 16, 4)]),
         ("driver and header", [("NC", "nfet_01v8", "h o VSS VSS", 0.42, 0.5),
                                ("PD", "pfet_01v8", "h h VDD VDD", p["driver_w"], p["driver_l"]),
                                *((f"PH{index}", "pfet_01v8", "VRAIL h VDD VDD", p["header_w"], p["header_l"])

@@ -44,7 +44,7 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 * by cells/2 - 1 more, so the bank's current and capacitance both scale.
 .param cells=65536
 .param t_on=100u
-.param t_standby=200m
+.param t_standby=100m
 .param t_off=\{t_on+t_standby\}
 .param t_end=\{t_off+300u\}
 .ic v(xload0.q)=0 v(xload0.qb)=\{vdd\} v(xload1.q)=\{vdd\} v(xload1.qb)=0 v(vrail)=\{vdd\}
@@ -58,9 +58,10 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 .csparam vhigh=\{vdd\}
 
 .control
-* The step is capped at 20 us, since with longer steps Newton can land the
-* load cells on their metastable point at the entry into the band.
-tran 10u $&t_end 0 20u
+* The step is capped at 2 us. With a 1 ms cap Newton landed the load cells on
+* their metastable point at the entry into the band, and a 20 us cap damped
+* the loop's ringing at sf in the integration and hid it.
+tran 10u $&t_end 0 2u
 let upper = 2 * vret - vret_floor
 let rail = v(vrail)
 let during = (time ge t_on) * (time le t_off)

@@ -24,13 +24,14 @@ The layout comes with the next piece of work.
 - **Bias.** A weak-inversion beta multiplier with a res_high_po resistor gives about 2 nA per
   branch. A long pfet_01v8 held off leaks into it as its start-up. A short pfet_01v8_lvt there leaked
   134 nA at fs, so we changed it.
-- **Amplifier and header.** A pfet pair (32 by 16 um each) with an nfet mirror (8 by 16 um) drives a
+- **Amplifier and header.** A pfet pair (32 by 16 um each) with an nfet mirror (16 by 4 um) drives a
   small nfet, which sinks the current of a diode-connected pfet. The two header fingers mirror that
   diode, so the amplifier drives a low-impedance node and the rail's capacitance (bank and decap)
   sets the dominant pole. With `STBY` low an nfet pulls the header's gate to VSS. The pair and the
   mirror are large for the offset. With 4 by 2 um and 0.42 by 0.5 um they gave a 3-sigma offset of
   about 314 mV at the rail over 20 samples, which the mismatch row caught, and with today's sizes it
-  is 11.4 mV. The amplifier's fixed tail carries four times a bias branch's current (`tail_w` 4 um).
+  is 13.7 mV. A mirror of 8 by 16 um gave 11.4 mV, but its gain set the loop ringing without end at sf
+  and 27 C, so the mirror is short. The amplifier's fixed tail carries four times a bias branch's current (`tail_w` 4 um).
 - **Ladder.** The upper leg (66 segments) runs from the rail to `fb` and the lower leg (26 segments)
   from `fb` to VSS, each segment one res_high_po of 0.35 by 1000 um, and it draws 5.6 nA at Vret. The
   rail is `ref` times 92/26 plus the amplifier's offset. Halving a leg moves the rail to about 0.31 V
@@ -54,9 +55,10 @@ under 25 nA.
 `rail` (`blocks/stbyrail/cace/templates/tb_rail.sch`, netlisted to `blocks/stbyrail/benches/rail.sp`)
 loads the rail with two extracted cells, one in each state, each with its whole current (VDD, BL and
 BLB) mirrored 32,767 times, so that the bank of 65,536 cells has both current and capacitance. It runs
-100 us active, 200 ms of standby and 300 us active again, with the step capped at 20 us. With a 1 ms
+100 us active, 100 ms of standby and 300 us active again, with the step capped at 2 us. With a 1 ms
 cap Newton put both load cells on their metastable point at the entry into the band, which the
-mirror then multiplied into a bank crowbar current.
+mirror then multiplied into a bank crowbar current, and a 20 us cap damped the loop's ringing in the
+integration, so that a rail that rang at sf read as settled.
 
 | figure | definition |
 |---|---|
@@ -79,17 +81,17 @@ their resistor and capacitor corners, 1.8 V, 27 C).
 
 | corner | band_mv | error_mv | standby_ratio | draw_na |
 |---|---|---|---|---|
-| tt | 49.1 | 0.9 | 0.184 | 17.5 |
-| ss | 38.5 | 11.5 | 0.123 | 16.5 |
-| ff | 39.5 | 10.5 | 0.287 | 19.8 |
-| sf | 41.6 | 8.4 | 0.301 | 16.8 |
-| fs | 44.9 | 5.1 | 0.216 | 22.4 |
+| tt | 46.2 | 3.8 | 0.184 | 17.5 |
+| ss | 35.6 | 14.4 | 0.122 | 16.5 |
+| ff | 42.4 | 7.6 | 0.287 | 19.7 |
+| sf | 38.4 | 11.4 | 0.301 | 16.8 |
+| fs | 47.9 | 2.1 | 0.216 | 22.4 |
 
 The draw stays under the design target of 25 nA and far under the budget of 98.3 nA. Over the 20
-mismatch samples at tt (seed 1, rows `rail_band_mismatch` and `rail_offset`) the band is 40.9 mV or
-more in every sample, and the rail lies between 467.5 and 490.3 mV at the mean less and plus 3 sigma
-(3 sigma 11.4 mV). The worst error over the corners and the 3-sigma offset add to 22.9 mV, inside the
-30 mV rail-error allowance. `ligret rail stbyrail --vret check` makes the same check on the own
+mismatch samples at tt (seed 1, rows `rail_band_mismatch` and `rail_offset`) the band is 35.2 mV or
+more in every sample, and the rail lies between 462.4 and 489.7 mV at the mean less and plus 3 sigma
+(3 sigma 13.7 mV). The worst error over the corners and the 3-sigma offset add to 28.0 mV, inside the
+30 mV rail-error allowance with 2 mV to spare. `ligret rail stbyrail --vret check` makes the same check on the own
 engine, whose corners keep resistors and capacitors typical, so its worst error differs from
 signoff's (listed in pending as `ligret:rail`).
 
@@ -98,16 +100,18 @@ The crossings run at tt in the same sign-off (`rail_band_crossings`, binding, an
 
 | temperature, VDD | band_mv | standby_ratio |
 |---|---|---|
-| -40 C, 1.62 V | 45.0 | 0.469 |
-| -40 C, 1.98 V | 39.8 | 0.044 |
-| 125 C, 1.62 V | -176.2 | 9.45 |
-| 125 C, 1.98 V | -179.4 | 15.96 |
+| -40 C, 1.62 V | 47.3 | 0.468 |
+| -40 C, 1.98 V | 42.1 | 0.044 |
+| 125 C, 1.62 V | -1036 | no meaning |
+| 125 C, 1.98 V | -1418 | no meaning |
 
-At 125 C the rail misses its band. The bank's 4.8 uA discharges the rail at about 25 mV/us, the
-amplifier sits in saturation until `fb` crosses `ref`, and the rail undershoots far enough that the
-bench's two load cells lose their state, after which the mirrored bank draws microamperes (hence the
-ratios of 9 and 16). This is a listed miss (`stbyrail:spec:rail_band_crossings/schematic`). We made
-three attempts, all on the schematic at tt and 125 C.
+At 125 C the rail misses its band. At the bank's load of about 5 uA the loop is unstable (see Step
+response below), and the rail swings between about 0 V and 1.9 V, so the standby ratio there reads a
+sample of that swing. Even a stable loop would have a hard entry there. The bank discharges the rail at
+about 25 mV/us, and the amplifier sits in saturation until `fb` crosses `ref`. With the small amplifier
+of an earlier sizing the rail undershot to about 0.3 V, and the bench's two load cells lost their state.
+This is a listed miss (`stbyrail:spec:rail_band_crossings/schematic`). We made three attempts, all on
+the schematic at tt and 125 C.
 
 1. A 200 fF capacitor from the rail to the header's gate, to turn the header on from the rail's fall
    itself: no change in the band, since the header current it adds is some 0.2 uA against a 4.8 uA
@@ -117,10 +121,65 @@ three attempts, all on the schematic at tt and 125 C.
 3. A larger feed-forward capacitor over the upper leg, so that `fb` leads the falling rail: with the
    small amplifier it brought the band to +20.6 and +29.1 mV in our probes, but the result moved with
    the time step and with ngspice's compatibility mode, and the large amplifier that the offset needs
-   is slower again, so the bench misses at both supplies.
+   is slower and rings at the heavy load.
 
-The slow node of the large amplifier is its mirror's gate (about 2 pF). The next step is a faster
-path around it for the entry, or a load-dependent bias of the amplifier.
+The amplifier's bias is fixed at a few nA, while the header's transconductance grows with the bank's
+current, so the loop's crossover passes the amplifier's own poles as the load grows. A bias that
+follows the header's current, which latched the loop before `ref` had its capacitor, is the next step.
+
+## Step response
+
+A phase margin needs the loop broken inside the block, so we judge the loop by its answer to a load
+step instead. `step` (`blocks/stbyrail/cace/templates/tb_step.sch`, netlisted to
+`blocks/stbyrail/benches/step.sp`) loads the rail with the bank of the rail bench and starts in standby,
+with `STBY` high from the start. The load cells hold their states by an `.ic`, and Vret is only the
+rail's first guess, so that the operating point is the regulated rail. An `.ic` on the rail itself held
+the amplifier off balance in the operating point, and at -40 C the released header lifted the rail to
+1.7 V. After 1 ms a current source from `VRAIL` to `VSS` steps up with a 1 us edge, holds for 2 ms and
+steps back down, and the run ends 2 ms later. The step is half the bank's current 10 us before it, and
+at least 20 nA. The floor moves the rail by 2 to 3 mV at tt, past the 1 mV window of the settling time,
+and a step of 30 nA at tt and 27 C already sets the loop ringing without end. The time step is capped
+at 2 us, as in the rail bench.
+
+| figure | definition |
+|---|---|
+| `vstep_mv` | the rail at the step up |
+| `dip_mv` | `vstep_mv` less the lowest rail while the step holds |
+| `overshoot_mv` | the highest rail from that lowest point to the step down, less the final value (the rail at the step down), and 0 when the rail stays below it |
+| `rise_mv` | the highest rail after the step down less the final value |
+| `settle_us` | the time from the step up until the rail is within 1 mV of the final value for good |
+| `step_na` | the step's height |
+| `bank_na` | the bank's current 10 us before the step |
+
+A run gives no figure when the rail moves by 0.1 mV or more over the second half of the time before
+the step. It gives no overshoot, rise or settling time when the rail is not within 1 mV of the final
+value in the second half of the hold, and no settling time when the rail never leaves that window. The
+figure is then printed as a word, which fails the run.
+
+The lightest load is at tt and -40 C and the heaviest at fs and 125 C. The stretch rows
+`step_overshoot_light` and `step_overshoot_heavy` of `signoff/stbyrail.toml` print the overshoot there
+against 1 mV, the settling window, so that a loop that rings little settles at its first recovery.
+
+| corner, temperature | step_na | bank_na | vstep_mv | dip_mv | overshoot_mv | rise_mv | settle_us |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 20 | 0.19 | 485.35 | 3.15 | 1.24 | 2.47 | 202.1 |
+| tt, 27 C | 20 | 11.2 | 476.20 | 2.31 | 1.24 | 2.05 | 180.0 |
+| ff, 27 C | 20 | 26.7 | 483.90 | 1.86 | 1.42 | 1.74 | 312.8 |
+| sf, 27 C | 29 | 58.4 | no figure (rings without end) | | | | |
+| fs, 125 C | no figure | | | | | | |
+
+The runs are `ligret bench stbyrail step --engine own` on the schematic at 1.8 V (runs
+`bench-stbyrail-step-tt-own-nominal-1.8v--40c` and `bench-stbyrail-step-tt+ss+ff+sf+fs-own-nominal-1.8v-27c`,
+where ss and fs settle as tt does). The rail's sign-off gives the same overshoot at tt and -40 C,
+1.24 mV, and no value at fs and 125 C.
+
+The loop is lightly damped even at the lightest load. After the dip the rail passes its final value by
+about 40% of the dip at -40 C and by half of it at 27 C, and it takes 180 to 310 us to stay within
+1 mV. The damping falls as the load grows. At sf and 27 C the step sets the rail ringing without end,
+and at fs and 125 C the loop does not hold its operating point at all. The header's transconductance,
+which grows with the bank's current, moves the loop's crossover past the amplifier's own poles, which
+stay where its few nA of bias put them. The loop needs a bias that follows the load before the step
+rows can be met (pending `ligret:rail-stability`).
 
 ## Faults
 
@@ -130,5 +189,5 @@ Both ladder faults (`tests/faults/ladder_upper_halved.patch` and `ladder_lower_h
 ## Not done yet
 
 - The layout, its extraction and the rows on the extracted rail.
-- A phase-margin or step-response figure at the lightest and heaviest load (pending
+- A loop that holds the heavy load and rings little at the light one, and a phase margin (pending
   `ligret:rail-stability`).
