@@ -112,7 +112,7 @@ parameters:
         typical:
           value: any
       return_us:
-        display: Time from STBY low to the rail within 50 mV of VDD
+        display: Time from STBY low to the rail at 90% of VDD
         unit: us
         typical:
           value: any

@@ -124,8 +124,11 @@ the schematic at tt and 125 C.
    is slower and rings at the heavy load.
 
 The amplifier's bias is fixed at a few nA, while the header's transconductance grows with the bank's
-current, so the loop's crossover passes the amplifier's own poles as the load grows. A bias that
-follows the header's current, which latched the loop before `ref` had its capacitor, is the next step.
+current, so the loop's crossover passes the amplifier's own poles as the load grows. A fourth probe
+added a tail that mirrors the header's current (a pfet on the header's gate, 1/76, 1/19 or 1/9.5 of
+it): the loop then rang without end even at tt and 27 C, and the rail at 125 C and 1.62 V settled
+nowhere near Vret (576 to 748 mV at the end of standby), so the tail follows no load today. The next
+step is a compensation that splits the amplifier's poles from the rail's at the heavy load.
 
 ## Step response
 
