@@ -190,33 +190,19 @@ def signoff_rows(project: Path) -> list[Row]:
 
 
 def row_of(spec: dict) -> Row:
-    name = spec.get("name")
-    where = f"{SIGNOFF_FILE}: row {name}"
-    for key in ("name", "figure", "unit"):
-        if not isinstance(spec.get(key), str):
-            raise BadInput(f"{where}: no {key}")
-    limits = {}
-    for key in ("min", "max"):
-        if key in spec:
-            if isinstance(spec[key], bool) or not isinstance(spec[key], (int, float)):
-                raise BadInput(f"{where}: {key} is not a number")
-            limits[key] = float(spec[key])
-    if not limits:
-        raise BadInput(f"{where}: no limit")
-    statistic = spec.get("statistic", "each")
-    samples = spec.get("samples")
-    if statistic not in datasheets.STATISTICS or (samples is not None and (not isinstance(samples, int) or samples < 1)):
-        raise BadInput(f"{where}: statistic {statistic!r} with samples {samples!r}")
-    if statistic == "3sigma" and samples is None:
-        raise BadInput(f"{where}: a 3sigma row needs samples")
-    corners = spec.get("corners")
-    if corners is not None and not (isinstance(corners, list) and all(isinstance(item, str) for item in corners)):
-        raise BadInput(f"{where}: corners is not a list of names")
+    """A row of the rail's sign-off: the datasheet's row and the conditions of its `at` table."""
+    if not isinstance(spec, dict):
+        raise BadInput(f"{SIGNOFF_FILE}: a row is not a table")
     at = spec.get("at", {})
     if not isinstance(at, dict):
-        raise BadInput(f"{where}: at is not a table")
-    limit = datasheets.Row(name, spec["figure"], spec["unit"], limits.get("min"), limits.get("max"), samples,
-                           statistic, tuple(corners) if corners is not None else None, bool(spec.get("stretch", False)))
+        raise BadInput(f"{SIGNOFF_FILE}: row {spec.get('name')}: at is not a table")
+    # The datasheet's reader judges the keys both files share; signoff's own
+    # keys (at, reason, about) stay out of it.
+    try:
+        limit = datasheets._row({key: value for key, value in spec.items() if key in datasheets.ROW_KEYS},
+                                str(SIGNOFF_FILE))
+    except datasheets.DatasheetError as error:
+        raise BadInput(str(error)) from None
     return Row(limit, at)
 
 
