@@ -17,7 +17,7 @@ ARRAY_VIEWS := build/views/array16x16
 RAIL := blocks/stbyrail
 RAIL_VIEWS := build/views/stbyrail
 
-.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t signoff-array16x16 signoff-stbyrail pytest pending xschem-home bench performance mc-long array-vs-pv
+.PHONY: all test setup tools venv views netlists layout decks testbench extract vret-check signoff-cell6t signoff-array16x16 signoff-stbyrail rail-crossings pytest pending xschem-home bench performance mc-long array-vs-pv
 
 all: setup views layout bench signoff-cell6t signoff-array16x16 signoff-stbyrail pending
 
@@ -165,6 +165,7 @@ $(RAIL_VIEWS)/benches/step.sp: $(RAIL)/cace/templates/tb_step.sch $(RAIL)/cace/t
 
 layout: build/cell6t/cell6t.gds
 layout: build/array16x16/array16x16.gds
+layout: build/stbyrail/stbyrail.gds
 
 build/cell6t/cell6t.gds: $(CELL)/layout/cell6t.tcl $(CELL)/params.tcl
 	@mkdir -p build/cell6t
@@ -182,6 +183,16 @@ build/array16x16/array16x16.gds: $(ARRAY)/layout/array16x16.tcl $(CELL)/layout/c
 	@# The full DRC of the whole array is the last line.
 	@tail -n 1 build/array16x16/magic.log | grep -qx 'array16x16: 0 DRC errors' || \
 	  { echo "array16x16: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
+
+# The rail's script reads the transistors from the schematic's netlist and the
+# counts and capacitor sides from params.tcl, and starts from an empty cell.
+build/stbyrail/stbyrail.gds: $(RAIL)/layout/stbyrail.tcl $(RAIL)/params.tcl $(RAIL)/netlist/stbyrail.spice
+	@mkdir -p build/stbyrail
+	rm -f build/stbyrail/stbyrail.mag
+	cd build/stbyrail && set -o pipefail && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(RAIL)/layout/stbyrail.tcl </dev/null | tee magic.log
+	@tail -n 1 build/stbyrail/magic.log | grep -qx 'stbyrail: 0 DRC errors' || \
+	  { echo "stbyrail: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
 
 # The project's own extraction of the drawn cell and array (Magic, capacitance
 # only), which `ligret drv --netlist extracted` and `ligret bench --netlist
@@ -285,11 +296,23 @@ signoff-array16x16: views layout venv
 	exit $$status
 
 # The rail's bench loads it with our extraction of the cell.
-signoff-stbyrail: views extract venv
+signoff-stbyrail: views layout extract venv
 	@start=$$(date +%s); \
 	signoff run signoff/stbyrail.toml; status=$$?; \
 	echo "stbyrail signoff time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The rail bench once at each process crossing of blocks/stbyrail/crossings.toml,
+# on the extracted rail, outside CI. Each corner runs alone with its own
+# temperature and supply, in its own folder. A corner that misses a row fails the
+# target after the others have run.
+RAIL_CROSSINGS := ss_cold:-40:1.62 sf_cold:-40:1.62 ff_hot:125:1.62 fs_hot:125:1.62 ff_rc_high:27:1.8 ss_rc_low:27:1.8
+rail-crossings: views layout
+	@status=0; for point in $(RAIL_CROSSINGS); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  signoff sim $(RAIL)/crossings.toml rail --corner $$1 --samples 0 --at temp=$$2 --at vdd=$$3 -j 1 \
+	    --out build/signoff/stbyrail-crossings-rail-$$1 || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -175,17 +175,19 @@ yet says so, and ``signoff/pending`` holds that part.
      - The ladder divides a node that does not follow VDD, and own rows hold the band at -40 C and 125 C
        with VDD at 1.62 V and 1.98 V.
      - The ladder divides the rail back to a threshold-difference reference of about 0.14 V. The own row
-       ``rail_band_crossings`` runs at tt at both temperatures and both supplies. It holds at -40 C and misses
-       at 125 C, where the loop is unstable at the bank's load (pending
-       ``stbyrail:spec:rail_band_crossings/schematic``, doc/stbyrail.md).
+       ``rail_band_crossings`` runs at tt at both temperatures and both supplies, and holds on the extracted
+       rail (band 26.7 mV or more), after a compensation capacitor and an adaptive tail stopped the
+       relaxation oscillation at 125 C. ``make rail-crossings`` runs the process crossings outside CI, all in
+       the band (doc/stbyrail.md).
    * - R18
      - At 1.62 V and -40 C the bank leaks only 29 to 46 nA, so a rail that draws its whole 98 nA budget costs
        more than it saves.
      - breaks a command
      - The budget stays the ceiling for P(v), the rail's design target is at most 25 nA, and a stretch row
        prints the standby ratio at the 1.62 V crossings.
-     - The rail draws 16.5 to 22.4 nA at the five corners (own row ``rail_draw``), and the stretch row
-       ``standby_ratio_crossings`` gives 0.47 at -40 C and 1.62 V (doc/stbyrail.md).
+     - The rail draws 21.2 to 29.3 nA at the five corners on the extracted rail (own row ``rail_draw``),
+       over the target at ff, sf and fs (pending ``ligret:rail-draw``), and the stretch row
+       ``standby_ratio_crossings`` gives 0.52 at -40 C and 1.62 V (doc/stbyrail.md).
    * - R19
      - Fourteen row runs of the array plus fourteen for faults that repeat whole rows take 39 to 46 minutes
        on 2 cores against the array's 25.
@@ -211,8 +213,10 @@ yet says so, and ``signoff/pending`` holds that part.
      - breaks CI
      - The bank is one extracted cell mirrored 65,535 times, and the array-loaded run is made once outside
        CI and compared at one point.
-     - The bank is two extracted cells, one per state, each mirrored 32,767 times. The array-loaded
-       comparison comes with the rail's layout.
+     - The bank is two extracted cells, one per state, each mirrored 32,767 times.
+       ``blocks/stbyrail/benches/run_rail_array.sh`` ran the extracted rail once with the extracted array
+       mirrored 255 more times, at tt, 27 C, 30 ms of standby: the rail within 0.003 mV and the current from
+       VDD within 0.3% of the two-cell bank's (doc/stbyrail.md, The array as the load).
    * - R22
      - In standby the bit lines carry 11 to 79% of a cell's current at 0.48 V, so a mirror of the VDD pin
        alone is up to 5 times too light.

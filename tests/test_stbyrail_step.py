@@ -73,8 +73,6 @@ def test_half_the_step_gives_about_half_the_dip(step_tt, tmp_path):
     assert 1.6 < ratio < 2.4, (figures["dip_mv"], half["dip_mv"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss ligret:rail-stability: with the amplifier's present sizes the rail "
-                   "still moves by 10.3 uV over the hold without any step (tt, 27 C), over the 10 uV this case allows")
 def test_a_run_without_a_step_fails_for_want_of_a_settling_time(tmp_path):
     outcome = run_once("own", SHEET, tmp_path, step_floor="0", step_fraction="0")
     assert outcome.error == "unparsed figure line: settle_us = unmeasured"

@@ -3,8 +3,8 @@
 The rail holds a bank of cells at Vret (0.480 V, from `blocks/stbyrail/vret.spice`) in standby and
 connects it to VDD in active mode. It is a linear regulator. A pfet header passes the bank's current,
 an amplifier of our own transistors drives the header, and a res_high_po ladder from the rail feeds
-back a fraction of the rail to a reference of about 0.14 V. The figures here are on the schematic.
-The layout comes with the next piece of work.
+back a fraction of the rail to a reference of about 0.14 V. It is drawn in Magic and signed off on its
+extracted netlist.
 
 | port | direction | note |
 |---|---|---|
@@ -18,37 +18,95 @@ The layout comes with the next piece of work.
 - **Reference.** A diode-connected nfet_01v8 (16 by 16 um) sets a gate voltage, and an nfet_01v8_lvt
   source follower (64 by 8 um) on that gate, loaded by a copy of the diode's current, gives `ref`, the
   difference of the two threshold voltages plus a small term proportional to temperature. It does not
-  follow VDD, and in a probe at 0.5 nA on smaller devices it stayed within 0.134 to 0.146 V over the
-  five corners at -40 C, 27 C and 125 C. A MIM capacitor of 30 by 30 um (about 1.8 pF) holds `ref`,
-  because without it the amplifier's tail coupled into `ref` and the loop latched.
+  follow VDD. A MIM capacitor of 30 by 30 um (about 1.8 pF) holds `ref`, because without it the
+  amplifier's tail coupled into `ref` and the loop latched. The branch runs on a pfet of 8 by 8 um from
+  the bias, about 4 nA at 125 C, so that the leakage of the drawn follower's source junction moves
+  `ref` little (see Layout).
 - **Bias.** A weak-inversion beta multiplier with a res_high_po resistor gives about 2 nA per
   branch. A long pfet_01v8 held off leaks into it as its start-up. A short pfet_01v8_lvt there leaked
   134 nA at fs, so we changed it.
 - **Amplifier and header.** A pfet pair (32 by 16 um each) with an nfet mirror (16 by 4 um) drives a
   small nfet, which sinks the current of a diode-connected pfet. The two header fingers mirror that
-  diode, so the amplifier drives a low-impedance node and the rail's capacitance (bank and decap)
-  sets the dominant pole. With `STBY` low an nfet pulls the header's gate to VSS. The pair and the
-  mirror are large for the offset. With 4 by 2 um and 0.42 by 0.5 um they gave a 3-sigma offset of
-  about 314 mV at the rail over 20 samples, which the mismatch row caught, and with today's sizes it
-  is 13.7 mV. A mirror of 8 by 16 um gave 11.4 mV, but its gain set the loop ringing without end at sf
-  and 27 C, so the mirror is short. The amplifier's fixed tail carries four times a bias branch's current (`tail_w` 4 um).
-- **Ladder.** The upper leg (66 segments) runs from the rail to `fb` and the lower leg (26 segments)
-  from `fb` to VSS, each segment one res_high_po of 0.35 by 1000 um, and it draws 5.6 nA at Vret. The
-  rail is `ref` times 92/26 plus the amplifier's offset. Halving a leg moves the rail to about 0.31 V
-  or 0.83 V, far outside
-  the band, which is what the two planted faults do. Two MIM capacitors across the legs (64 and 70 um
-  sides) make `fb` follow the rail at high frequency. The upper one is larger than the ratio alone
-  asks, because the legs' own capacitance to the substrate loads `fb`, and with a matched pair `fb`
-  still lagged the falling rail at 125 C by some 80 mV.
-- **Decap.** A cap_mim_m3_1 of 140 by 140 um (about 39 pF) beside the bank's own 185 pF.
+  diode. With `STBY` low an nfet pulls the header's gate to VSS. The pair and the mirror are large for
+  the offset (3 sigma 12.9 mV at the rail over 20 samples).
+- **Compensation.** The header is a current source, so the rail is an integrator whose gain grows with
+  the bank's current, from 0.2 nA at -40 C to about 10 uA at 125 C, while the amplifier's output is a
+  second slow pole at its few nA. Two MIM units of 30 by 30 um (3.6 pF) from the rail to `a`, the
+  mirror's diode side, split the poles. A pfet of 0.84 by 8 um on the header's gate copies the header's
+  current divided by 38 into a diode. Eight res_high_po segments and four MIM units of 30 by 30 um
+  filter it, and a mirror adds the filtered copy, halved, to the amplifier's fixed tail, so the
+  amplifier's bias follows the load. The filter stops a fast positive loop through the tail. It also
+  remembers the fully-on header of active mode, which speeds the amplifier at the entry into standby,
+  where the bank at 125 C discharges the rail at 20 to 25 mV/us.
+- **Ladder.** The upper leg (64 segments) runs from the rail to `fb` and the lower leg (26 segments)
+  from `fb` to VSS, each segment one res_high_po of 0.35 by 1000 um, and it draws 5.7 nA at Vret. The
+  rail is `ref` times 90/26 plus the amplifier's offset. Halving a leg moves the rail to about 0.31 V
+  or 0.83 V, far outside the band, which is what the two planted faults do. MIM capacitors across the
+  legs (16 units of 16 um and 25 units of 14 um) make `fb` follow the rail at high frequency.
+- **Decap.** 25 cap_mim_m3_1 units of 28 by 28 um (about 40 pF) beside the bank's own 185 pF.
 
 The sizes are in `blocks/stbyrail/params.tcl`, which `blocks/stbyrail/xschem/make_stbyrail.py` turns
-into the schematic, and the fixed device sizes are in the generator. `ligret rail stbyrail` wrote the
-ladder's counts, the header's fingers and the tail's width there (run
-`rail-stbyrail-size-cells65536-own`). It measures the reference at tt, sets the counts for Vret with
-both legs even and a ladder current of at most 6 nA, takes the least header fingers that keep the
-rail at 90% of VDD in active mode at fs, 125 C, 1.62 V, and the widest tail whose draw at tt stays
-under 25 nA.
+into the schematic, and the fixed device sizes are in the generator. The kit's MIM is at most 30 um on
+a side, so each capacitor is a number of square units, one instance each. `ligret rail stbyrail` wrote
+the ladder's counts, the header's fingers and the tail's width there (run
+`rail-stbyrail-size-cells65536-own`, on the own engine with 6 workers). It measures the reference at
+tt, sets the counts for Vret with both legs even and a ladder current of at most 6 nA, takes the least
+header fingers that keep the rail at 90% of VDD in active mode at fs, 125 C, 1.62 V, and the widest
+tail whose draw at tt stays under 25 nA. With the larger reference branch it moved the upper leg from
+66 to 64 segments.
+
+## Layout
+
+`blocks/stbyrail/layout/stbyrail.tcl` draws the rail in Magic from `params.tcl` and the transistors,
+resistors and capacitors of the schematic's netlist (`make layout`, into `build/stbyrail/`). The
+script ends with Magic's full DRC, and the Makefile keeps the GDS only when it counts no error.
+
+- **Transistors.** Two rows of single-finger devices, nfets below and pfets in one nwell above, with a
+  routing channel between them. Every device has a tap column on each side, tied to its row's rail.
+  Source and drain strips and the gate's pad rise on met1 to one met2 track per net in the channel.
+  Matched pairs (the input pair, the mirror, the header fingers, the bias pairs) sit side by side. The
+  pfet row moves right until no riser of one row passes within 400 nm of a riser of the other.
+- **Resistors.** Every segment is one vertical res_high_po strip of 0.35 by 1000 um at a pitch of
+  0.83 um, all in one orientation, and met1 bridges at alternate ends make each chain a serpentine: the
+  bias resistor, the ladder with `fb` as a tap, and the tail's filter, two empty pitches apart.
+- **Capacitors.** The MIM units lie above the resistor field on met3 and met4, one bottom plate and one
+  top plate per capacitor.
+- **Wiring.** The nets that reach the field run down the right side on met2 trunks, and a met3 bus
+  above the field's heads meets each chain's ends and taps. `VDD` and `VSS` are labelled on their met1
+  rails, `VRAIL` on its trunk and `STBY` on its track, and the inner nets on their tracks.
+
+The source and drain contacts keep the rule's 55 nm from a long gate and sit further from a short one,
+so that the gate's riser passes between them. A first drawing kept 250 nm on every gate, and its
+longer diffusions leaked more at 125 C. The schematic gives its transistors no diffusion areas, so
+only the extracted netlist sees this leakage. We ran the rail bench's deck from signoff's folder by hand
+at tt, 125 C, 1.62 V with a 20 ms standby and read the rail at 18.9 ms:
+
+| extracted rail | rail (mV) | `ref` (mV) |
+|---|---|---|
+| first drawing, reference branch 0.5 um | 416.2 | 119.4 |
+| the same with every diffusion area set to 0 | 465.2 | 133.2 |
+| short diffusions, reference branch 2 um | 427.6 | 122.6 |
+| the same with the follower's and its sink's diffusion areas set to 0 | 464.8 | 133.2 |
+| the same with the branch at 8 um, its width edited in that netlist | 466.2 | 133.5 |
+
+With the 2 um branch the follower's source junction carried 0.63 nA against the branch's 2.1 nA. The
+8 um branch is the committed one, and it also raised `ref` at 27 C, which `ligret rail stbyrail`
+answered with the upper leg's 64 segments.
+
+| | |
+|---|---|
+| size | 140.17 by 1129.85 um |
+| area | 158,400 um2 (signoff's `stbyrail.area_um2`) |
+| resistor field | 136 strips over 140 pitches, about 117 by 1004 um |
+| MIM above the field | 34,900 um2 |
+| bank of 65,536 cells | 593,200 um2 (3.34 by 2.71 um a cell) |
+| rail against the bank | 26.7% |
+
+The res_high_po ladder and bias resistor take three quarters of the area. The kit's res_xhigh_po has
+about six times the sheet resistance and would shrink the field about six times, with the MIM units
+then setting the area. That change belongs to a later sizing. `signoff run signoff/stbyrail.toml`
+finds no error in Magic's full rules or the kit's KLayout deck, and LVS matches 235 devices and the
+four ports.
 
 ## The bench
 
@@ -76,61 +134,87 @@ drop keeps the rail about 90 mV below VDD in active mode, so the return is judge
 
 ## Figures
 
-`signoff run signoff/stbyrail.toml` on the schematic, at the commit of this note (the five corners with
-their resistor and capacitor corners, 1.8 V, 27 C).
+`signoff run signoff/stbyrail.toml` on the extracted rail, at the commit of this note, on 2 cores in
+348 s (the five corners with their resistor and capacitor corners, 1.8 V, 27 C):
 
-| corner | band_mv | error_mv | standby_ratio | draw_na |
+| corner | band_mv | error_mv | standby_ratio | draw_na | entry_ms | return_us |
+|---|---|---|---|---|---|---|
+| tt | 49.06 | 0.94 | 0.222 | 23.49 | 20.55 | 9.53 |
+| ss | 36.97 | 13.03 | 0.149 | 21.19 | 31.24 | 9.74 |
+| ff | 38.35 | 11.65 | 0.340 | 28.17 | 11.15 | 9.07 |
+| sf | 46.93 | 3.07 | 0.352 | 29.33 | 6.68 | 10.51 |
+| fs | 49.93 | 0.07 | 0.249 | 27.63 | 19.12 | 7.97 |
+
+Over the 20 mismatch samples at tt (seed 1, rows `rail_band_mismatch` and `rail_offset`) the band is
+42.7 mV or more in every sample, and the rail lies between 466.5 and 492.3 mV at the mean less and plus
+3 sigma (3 sigma 12.9 mV). The worst error over the corners and the 3-sigma offset add to 25.9 mV,
+inside the 30 mV rail-error allowance. The draw stays far under the budget of 98.3 nA, but at ff, sf and
+fs it passes the design target of 25 nA, by the larger reference branch and the adaptive tail (pending
+`ligret:rail-draw`). `ligret rail stbyrail --vret check` makes the allowance check on the own engine
+and the schematic, whose corners keep resistors and capacitors typical (pending `ligret:rail`).
+
+The temperature and supply crossings at tt in the same sign-off (`rail_band_crossings`, binding, and
+`standby_ratio_crossings`, stretch):
+
+| temperature, VDD | band_mv | error_mv | standby_ratio | draw_na |
 |---|---|---|---|---|
-| tt | 46.2 | 3.8 | 0.184 | 17.5 |
-| ss | 35.6 | 14.4 | 0.122 | 16.5 |
-| ff | 42.4 | 7.6 | 0.287 | 19.7 |
-| sf | 38.4 | 11.4 | 0.301 | 16.8 |
-| fs | 47.9 | 2.1 | 0.216 | 22.4 |
+| -40 C, 1.62 V | 45.80 | 4.20 | 0.520 | 19.04 |
+| -40 C, 1.98 V | 48.47 | 1.53 | 0.050 | 19.76 |
+| 125 C, 1.62 V | 26.75 | 23.25 | 0.837 | 620.5 |
+| 125 C, 1.98 V | 33.64 | 16.36 | 0.731 | 624.9 |
 
-The draw stays under the design target of 25 nA and far under the budget of 98.3 nA. Over the 20
-mismatch samples at tt (seed 1, rows `rail_band_mismatch` and `rail_offset`) the band is 35.2 mV or
-more in every sample, and the rail lies between 462.4 and 489.7 mV at the mean less and plus 3 sigma
-(3 sigma 13.7 mV). The worst error over the corners and the 3-sigma offset add to 28.0 mV, inside the
-30 mV rail-error allowance with 2 mV to spare. `ligret rail stbyrail --vret check` makes the same check on the own
-engine, whose corners keep resistors and capacitors typical, so its worst error differs from
-signoff's (listed in pending as `ligret:rail`).
+At 125 C the rail stays in its band. Before the compensation of this note the loop went into a
+relaxation oscillation there, with a period of 77 to 87 us between about 0.2 V and 1.5 V (band -1036 mV
+on the schematic). At 125 C the adaptive tail draws some 0.6 uA against a bank of 4.8 uA.
 
-The crossings run at tt in the same sign-off (`rail_band_crossings`, binding, and
-`standby_ratio_crossings`, stretch).
+## Crossings
 
-| temperature, VDD | band_mv | standby_ratio |
-|---|---|---|
-| -40 C, 1.62 V | 47.3 | 0.468 |
-| -40 C, 1.98 V | 42.1 | 0.044 |
-| 125 C, 1.62 V | -1036 | no meaning |
-| 125 C, 1.98 V | -1418 | no meaning |
+`make rail-crossings` runs the rail bench once on the extracted rail at each process crossing of
+`blocks/stbyrail/crossings.toml`, outside CI. Slow and cold is ss and sf at -40 C, fast and hot is ff
+and fs at 125 C, both at 1.62 V, and the resistor corners run against the transistor corners at 27 C
+and 1.8 V. Each run takes 10 to 35 s on one core.
 
-At 125 C the rail misses its band. At the bank's load of about 5 uA the loop is unstable (see Step
-response below), and the rail swings between about 0 V and 1.9 V, so the standby ratio there reads a
-sample of that swing. Even a stable loop would have a hard entry there. The bank discharges the rail at
-about 25 mV/us, and the amplifier sits in saturation until `fb` crosses `ref`. With the small amplifier
-of an earlier sizing the rail undershot to about 0.3 V, and the bench's two load cells lost their state.
-This is a listed miss (`stbyrail:spec:rail_band_crossings/schematic`). We made three attempts, all on
-the schematic at tt and 125 C.
+| corner | process, res and cap | temperature, VDD | band_mv | error_mv | standby_ratio | draw_na |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, high | -40 C, 1.62 V | 33.09 | 16.91 | 0.408 | 18.53 |
+| sf_cold | sf, high | -40 C, 1.62 V | 46.03 | 3.97 | 0.460 | 16.81 |
+| ff_hot | ff, low | 125 C, 1.62 V | 43.61 | 6.39 | 0.766 | 993.5 |
+| fs_hot | fs, low | 125 C, 1.62 V | 31.52 | 18.48 | 0.785 | 1268.8 |
+| ff_rc_high | ff, high | 27 C, 1.8 V | 45.44 | 4.56 | 0.301 | 21.99 |
+| ss_rc_low | ss, low | 27 C, 1.8 V | 43.90 | 6.10 | 0.190 | 28.34 |
 
-1. A 200 fF capacitor from the rail to the header's gate, to turn the header on from the rail's fall
-   itself: no change in the band, since the header current it adds is some 0.2 uA against a 4.8 uA
-   bank.
-2. A four times larger fixed tail current in the amplifier: the band went from -64 mV to -40 mV at
-   1.98 V on an earlier sizing and stayed negative.
-3. A larger feed-forward capacitor over the upper leg, so that `fb` leads the falling rail: with the
-   small amplifier it brought the band to +20.6 and +29.1 mV in our probes, but the result moved with
-   the time step and with ngspice's compatibility mode, and the large amplifier that the offset needs
-   is slower and rings at the heavy load.
+The rail stays in its band at every crossing. The target exits 1, because at ff_hot and fs_hot the
+rail's own draw of 1.0 and 1.3 uA misses the `rail_draw` row that this configuration carries from the
+five corners at 27 C. The bank there leaks 7.9 and 10.6 uA, and the standby ratio stays under 0.8
+(pending `ligret:rail-draw`). On the schematic, before the compensation, the two hot crossings left
+the band by about 1 V.
 
-The amplifier's bias is fixed at a few nA, while the header's transconductance grows with the bank's
-current, so the loop's crossover passes the amplifier's own poles as the load grows. A fourth probe
-added a tail that mirrors the header's current (a pfet on the header's gate, 1/76, 1/19 or 1/9.5 of
-it): the loop then rang without end even at tt and 27 C, and the rail at 125 C and 1.62 V settled
-nowhere near Vret (576 to 748 mV at the end of standby), so the tail follows no load today. The next
-step is a compensation that splits the amplifier's poles from the rail's at the heavy load.
+## The array as the load
+
+`blocks/stbyrail/benches/run_rail_array.sh` runs the rail once with the extracted 16x16 array as its
+load, its VDD pin and 32 bit lines on the rail and its whole current mirrored 255 more times, against
+the rail bench's bank of two mirrored cells, at tt, 27 C, 1.8 V with a 30 ms standby, outside CI
+(design review R21). `make_rail_array.py` writes both decks into the run folder, and the array holds a
+checkerboard. The two loads agree at 1 us before the end of standby, within the 5 mV and 10% that
+would make a finding.
+
+| at 30.099 ms | two cells | array | array less cells |
+|---|---|---|---|
+| rail (mV) | 479.069 | 479.072 | +0.003 |
+| drawn from VDD (nA) | 34.69 | 34.59 | -0.10 (-0.3%) |
+| bank (nA) | 11.20 | 11.11 | -0.09 (-0.8%) |
+| rail's own draw (nA) | 23.49 | 23.48 | -0.02 |
+| entry into the band (ms after `STBY`) | 20.55 | 19.11 | -1.43 (-7.0%) |
+| cells that kept their state | 2 of 2 | 256 of 256 | |
+
+The run is `RAIL_NETLIST=build/signoff/stbyrail/netlists/stbyrail.spice
+RUN=runs/rail-array-load-tt-extracted blocks/stbyrail/benches/run_rail_array.sh`, on signoff's
+extraction of the rail at the commit of this note; the array's deck took 299 s on one core. The bit
+lines carry 66% of the array's current. The array enters the band 1.4 ms sooner, which no row judges.
+The same run on the schematic of the earlier sizing gave +0.005 mV and -0.2%.
 
 ## Step response
+
 
 A phase margin needs the loop broken inside the block, so we judge the loop by its answer to a load
 step instead. `step` (`blocks/stbyrail/cace/templates/tb_step.sch`, netlisted to
@@ -163,34 +247,39 @@ The lightest load is at tt and -40 C and the heaviest at fs and 125 C. The stret
 `step_overshoot_light` and `step_overshoot_heavy` of `signoff/stbyrail.toml` print the overshoot there
 against 1 mV, the settling window, so that a loop that rings little settles at its first recovery.
 
-| corner, temperature | step_na | bank_na | vstep_mv | dip_mv | overshoot_mv | rise_mv | settle_us |
-|---|---|---|---|---|---|---|---|
-| tt, -40 C | 20 | 0.19 | 485.35 | 3.15 | 1.24 | 2.47 | 202.1 |
-| tt, 27 C | 20 | 11.2 | 476.20 | 2.31 | 1.24 | 2.05 | 180.0 |
-| ff, 27 C | 20 | 26.7 | 483.90 | 1.86 | 1.42 | 1.74 | 312.8 |
-| sf, 27 C | 29 | 58.4 | no figure (rings without end) | | | | |
-| fs, 125 C | no figure | | | | | | |
+`signoff sim signoff/stbyrail.toml step --corner C --samples 0 --at temp=T --at vdd=1.8` on the
+extracted rail at the commit of this note, and the sign-off's two stretch rows:
 
-The runs are `ligret bench stbyrail step --engine own` on the schematic at 1.8 V (runs
-`bench-stbyrail-step-tt-own-nominal-1.8v--40c` and `bench-stbyrail-step-tt+ss+ff+sf+fs-own-nominal-1.8v-27c`,
-where ss and fs settle as tt does). The rail's sign-off gives the same overshoot at tt and -40 C,
-1.24 mV, and no value at fs and 125 C.
+| corner, temperature | step_na | bank_na | vstep_mv | dip_mv | overshoot_mv | settle_us |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 20 | 0.18 | 478.71 | 2.17 | no figure | no figure |
+| tt, 27 C | 20 | 11.2 | 479.06 | 1.66 | no figure | no figure |
+| ss, 27 C | 20 | 5.1 | 466.97 | 2.16 | no figure | no figure |
+| ff, 27 C | 20 | 26.8 | 491.73 | 1.22 | 3.74 | 663 |
+| sf, 27 C | 29 | 58.6 | 476.93 | 1.07 | 4.21 | 656 |
+| fs, 27 C | 20 | 11.6 | 480.07 | 1.55 | 2.69 | 833 |
+| fs, 125 C | 5289 | 10578 | 464.96 | 2.84 | 0.00 | 735 |
 
-The loop is lightly damped even at the lightest load. After the dip the rail passes its final value by
-about 40% of the dip at -40 C and by half of it at 27 C, and it takes 180 to 310 us to stay within
-1 mV. The damping falls as the load grows. At sf and 27 C the step sets the rail ringing without end,
-and at fs and 125 C the loop does not hold its operating point at all. The header's transconductance,
-which grows with the bank's current, moves the loop's crossover past the amplifier's own poles, which
-stay where its few nA of bias put them. The loop needs a bias that follows the load before the step
-rows can be met (pending `ligret:rail-stability`).
+The loop no longer rings, and the heavy load of 5.3 uA steps settle in 735 us with no overshoot, where
+the earlier sizing gave no figure at all. At the light loads the rail does not ring either, but after
+the dip it drifts back by 1 to 4 mV over a millisecond or more while the filtered tail settles, so at
+tt and ss it never stays inside the 1 mV window during the 2 ms hold and the bench gives no figure, and
+at ff, sf and fs the drift counts as an overshoot of 2.7 to 4.2 mV. On the schematic the step at tt and
+27 C settles, and the engines' comparison in `tests/test_stbyrail_step.py` runs there. Without any
+step the rail now stays within 10 uV over the hold at tt and 27 C, so a run without a step fails for
+want of a settling time, as its case asks. A phase margin needs the loop broken inside the block, and
+none is measured (pending `ligret:rail-stability`).
 
 ## Faults
 
 Both ladder faults (`tests/faults/ladder_upper_halved.patch` and `ladder_lower_halved.patch`) change
-`params.tcl`, rebuild the netlist and fail `rail_band` through its figure in the sign-off above.
+`params.tcl`, rebuild the netlist and the layout, and fail `rail_band` through its figure on the
+extracted rail in the sign-off above (-129.0 mV at ss and -310.6 mV at ff).
 
 ## Not done yet
 
-- The layout, its extraction and the rows on the extracted rail.
-- A loop that holds the heavy load and rings little at the light one, and a phase margin (pending
+- A compensation that settles within 1 mV at the light loads, and a phase margin (pending
   `ligret:rail-stability`).
+- The rail's draw under 25 nA at every corner, and its draw at 125 C (pending `ligret:rail-draw`).
+- A smaller resistor field on res_xhigh_po.
+- The trimmed rail (next release).
