@@ -184,8 +184,8 @@ build/array16x16/array16x16.gds: $(ARRAY)/layout/array16x16.tcl $(CELL)/layout/c
 	@tail -n 1 build/array16x16/magic.log | grep -qx 'array16x16: 0 DRC errors' || \
 	  { echo "array16x16: the layout script did not end with a clean Magic DRC" >&2; rm -f $@; exit 1; }
 
-# The rail's script reads the transistors from the schematic's netlist and the
-# counts and capacitor sides from params.tcl, and starts from an empty cell.
+# The rail's script reads its devices from the schematic's netlist and the
+# segment's size from params.tcl, and starts from an empty cell.
 build/stbyrail/stbyrail.gds: $(RAIL)/layout/stbyrail.tcl $(RAIL)/params.tcl $(RAIL)/netlist/stbyrail.spice
 	@mkdir -p build/stbyrail
 	rm -f build/stbyrail/stbyrail.mag

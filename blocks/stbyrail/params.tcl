@@ -1,4 +1,4 @@
-# Written by ligret rail stbyrail (ladder counts, header fingers, tail) and by hand (the rest, from the probes in doc/stbyrail.md). Widths, lengths and capacitor sides in um.
+# Written by ligret rail stbyrail (ladder counts, header fingers, tail); the other sizes are set here from the probes in doc/stbyrail.md. Widths, lengths and capacitor sides in um.
 # xschem/make_stbyrail.py reads it for the schematic and layout/stbyrail.tcl for the layout. Each capacitor is a number of square MIM units.
 set seg_w 0.35
 set seg_l 1000

@@ -1,10 +1,87 @@
-"""Writes rail_array.sp and rail_cells_short.sp, the decks of the array-loaded comparison, into a run folder.
+"""Writes rail_array.sp and rail_cells_short.sp, the decks of the array-loaded comparison, into a run folder,
+and compares their figures once both have run.
 
 python3 make_rail_array.py FOLDER [STANDBY]   (STANDBY a SPICE time, 30m by default)
-run_rail_array.sh calls it and runs both decks.
+python3 make_rail_array.py --compare FOLDER
+run_rail_array.sh calls both.
 """
+import re
 import sys
 from pathlib import Path
+
+# A difference over either limit at the time point is a finding (design review R21).
+LIMIT_MV = 5.0
+LIMIT_FRACTION = 0.10
+DECKS = ("rail_cells_short", "rail_array")
+ROWS = (("t_late_ms", "time point (ms)"), ("entry_ms", "entry into band after STBY (ms)"),
+        ("vrail_mv", "rail (mV)"), ("vdd_na", "drawn from VDD (nA)"), ("bank_na", "bank (nA)"),
+        ("rail_draw_na", "rail's own draw (nA)"), ("bank_active_na", "bank at VDD before standby (nA)"),
+        ("late_min_mv", "rail min, 2nd half entry..point (mV)"),
+        ("late_max_mv", "rail max, 2nd half entry..point (mV)"), ("bl_share", "bit lines' share of bank"),
+        ("held", "load cells holding their state"), ("cells_set", "load cells written"),
+        ("split_min_mv", "least Q-QB split in written sign (mV)"))
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class Failed(Exception):
+    pass
+
+
+def figures(folder: Path) -> tuple[dict, int]:
+    """The figures a deck printed, and its run time; a failed run or an unread figure fails."""
+    try:
+        status = int((folder / "status").read_text())
+        seconds = int((folder / "seconds").read_text())
+        text = (folder / "ngspice_stdout.out").read_text(errors="replace")
+    except (OSError, ValueError) as error:
+        raise Failed(f"{folder.name}: no run record ({error})") from error
+    if status:
+        raise Failed(f"{folder.name}: ngspice exited {status}")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in dict(ROWS):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise Failed(f"{folder.name}: unread figure line {line!r}") from error
+    missing = [key for key in ("t_late_ms", "vrail_mv", "vdd_na") if key not in found]
+    if missing:
+        raise Failed(f"{folder.name}: no {', '.join(missing)}")
+    return found, seconds
+
+
+def finding(cells: dict, array: dict) -> bool:
+    """Over 5 mV of rail or 10% of the current from VDD between the two loads, in either direction."""
+    if cells["t_late_ms"] != array["t_late_ms"]:
+        raise Failed(f"the decks' time points differ: {cells['t_late_ms']} and {array['t_late_ms']} ms")
+    if cells["vdd_na"] <= 0:
+        raise Failed(f"the cells' deck drew {cells['vdd_na']} nA from VDD")
+    return (abs(array["vrail_mv"] - cells["vrail_mv"]) > LIMIT_MV
+            or abs(array["vdd_na"] - cells["vdd_na"]) > LIMIT_FRACTION * cells["vdd_na"])
+
+
+def compare(run: Path) -> tuple[list, bool]:
+    (cells, cells_s), (array, array_s) = (figures(run / name) for name in DECKS)
+    lines = [f"run folder {run}", f"rail_cells_short: {cells_s} s; rail_array: {array_s} s",
+             f"{'figure':40s} {'cells':>12s} {'array':>12s} {'array-cells':>12s} {'rel':>8s}"]
+    for key, label in ROWS:
+        a, c = array.get(key), cells.get(key)
+        shown_a = "-" if a is None else f"{a:12.6g}"
+        shown_c = "n/a" if key == "bl_share" else "-" if c is None else f"{c:12.6g}"
+        difference = relative = ""
+        if a is not None and c is not None and key not in ("bl_share", "cells_set", "held"):
+            difference = f"{a - c:12.6g}"
+            relative = f"{100 * (a - c) / c:7.1f}%" if c else ""
+        lines.append(f"{label:40s} {shown_c:>12s} {shown_a:>12s} {difference:>12s} {relative:>8s}")
+    rail = array["vrail_mv"] - cells["vrail_mv"]
+    current = array["vdd_na"] - cells["vdd_na"]
+    found = finding(cells, array)
+    lines.append(f"rail differs by {rail:+.3f} mV, drawn VDD current by {current:+.3f} nA "
+                 f"({100 * current / cells['vdd_na']:+.2f}%)")
+    lines.append(f"FINDING: over {LIMIT_MV:g} mV or {LIMIT_FRACTION:.0%}" if found
+                 else f"no finding: within {LIMIT_MV:g} mV and {LIMIT_FRACTION:.0%}")
+    return lines, found
 
 T_STANDBY = "STANDBY_PLACEHOLDER"
 
@@ -226,6 +303,13 @@ let bl_share = -1
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--compare":
+        try:
+            report, _ = compare(Path(sys.argv[2]))
+        except Failed as error:
+            sys.exit(f"NO COMPARISON: {error}")
+        print("\n".join(report))
+        sys.exit(0)
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: make_rail_array.py FOLDER [STANDBY]")
     folder = Path(sys.argv[1])

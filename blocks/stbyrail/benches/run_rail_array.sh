@@ -80,48 +80,7 @@ if [ -z "${TABLE_ONLY:-}" ]; then
     echo "finished: $(date -u +%FT%TZ)" >>"$RUN/README.txt"
 fi
 
-python3 - "$RUN" <<'EOF' | tee "$RUN/comparison.txt"
-import re, sys
-from pathlib import Path
+# The comparison fails (exit 1) when a run failed or printed no figure.
+set -o pipefail
+python3 "$BENCHES/make_rail_array.py" --compare "$RUN" | tee "$RUN/comparison.txt"
 
-run = Path(sys.argv[1])
-rows = [("t_late_ms", "time point (ms)"), ("entry_ms", "entry into band after STBY (ms)"),
-        ("vrail_mv", "rail (mV)"), ("vdd_na", "drawn from VDD (nA)"), ("bank_na", "bank (nA)"),
-        ("rail_draw_na", "rail's own draw (nA)"), ("bank_active_na", "bank at VDD before standby (nA)"),
-        ("late_min_mv", "rail min, 2nd half entry..point (mV)"),
-        ("late_max_mv", "rail max, 2nd half entry..point (mV)"), ("bl_share", "bit lines' share of bank"),
-        ("held", "load cells holding their state"), ("cells_set", "load cells written"),
-        ("split_min_mv", "least Q-QB split in written sign (mV)")]
-
-def figures(name):
-    folder = run / name
-    text = (folder / "ngspice_stdout.out").read_text(errors="replace")
-    found = {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-    return found, int((folder / "status").read_text()), int((folder / "seconds").read_text())
-
-cells, cs, ct = figures("rail_cells_short")
-array, as_, at = figures("rail_array")
-print(f"run folder {run}")
-print(f"rail_cells_short: ngspice status {cs}, {ct} s; rail_array: ngspice status {as_}, {at} s")
-print(f"{'figure':40s} {'cells':>12s} {'array':>12s} {'array-cells':>12s} {'rel':>8s}")
-for key, label in rows:
-    a, c = array.get(key), cells.get(key)
-    fa = "-" if a is None else f"{a:12.6g}"
-    fc = "-" if c is None else f"{c:12.6g}"
-    diff = rel = ""
-    if key == "bl_share":
-        fc = f"{'n/a':>12s}"  # the cell bench senses VDD pin and bit lines together
-    if a is not None and c is not None and key not in ("bl_share", "cells_set", "held"):
-        diff = f"{a - c:12.6g}"
-        rel = f"{100 * (a - c) / c:7.1f}%" if c else ""
-    print(f"{label:40s} {fc:>12s} {fa:>12s} {diff:>12s} {rel:>8s}")
-missing = [k for k in ("vrail_mv", "vdd_na") if k not in cells or k not in array]
-if missing or cs or as_:
-    print("NO COMPARISON: a run failed or printed no figures")
-    sys.exit(1)
-dv = array["vrail_mv"] - cells["vrail_mv"]
-di = array["vdd_na"] - cells["vdd_na"]
-finding = abs(dv) > 5 or abs(di) > 0.10 * abs(cells["vdd_na"])
-print(f"rail differs by {dv:+.2f} mV, drawn VDD current by {di:+.2f} nA ({100 * di / cells['vdd_na']:+.1f}%)")
-print("FINDING: over 5 mV or 10%" if finding else "no finding: within 5 mV and 10%")
-EOF

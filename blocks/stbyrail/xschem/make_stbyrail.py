@@ -49,7 +49,7 @@ def chain(prefix: str, word: str, start: str, end: str, count: int, p: dict) -> 
 
 
 def units(prefix: str, nets: str, word: str, p: dict) -> list:
-    """The MIM units of one capacitor, since the kit's MIM is at most 30 um on a side."""
+    """The MIM units of one capacitor, each at most 30 um on a side as the kit's Magic generator draws them."""
     side = p[f"{word}_side"]
     return [(f"{prefix}{index + 1}", "cap_mim_m3_1", nets, side, side) for index in range(p[f"{word}_units"])]
 

@@ -34,8 +34,8 @@ extracted netlist.
   second slow pole at its few nA. Two MIM units of 30 by 30 um (3.6 pF) from the rail to `a`, the
   mirror's diode side, split the poles. A pfet of 0.84 by 8 um on the header's gate copies the header's
   current divided by 38 into a diode. Eight res_high_po segments and four MIM units of 30 by 30 um
-  filter it, and a mirror adds the filtered copy, halved, to the amplifier's fixed tail, so the
-  amplifier's bias follows the load. The filter stops a fast positive loop through the tail. It also
+  filter it, and a mirror adds twice the filtered copy, the header's current divided by 19, to the
+  amplifier's fixed tail, so the amplifier's bias follows the load. The filter stops a fast positive loop through the tail. It also
   remembers the fully-on header of active mode, which speeds the amplifier at the entry into standby,
   where the bank at 125 C discharges the rail at 20 to 25 mV/us.
 - **Ladder.** The upper leg (64 segments) runs from the rail to `fb` and the lower leg (26 segments)
@@ -46,8 +46,9 @@ extracted netlist.
 - **Decap.** 25 cap_mim_m3_1 units of 28 by 28 um (about 40 pF) beside the bank's own 185 pF.
 
 The sizes are in `blocks/stbyrail/params.tcl`, which `blocks/stbyrail/xschem/make_stbyrail.py` turns
-into the schematic, and the fixed device sizes are in the generator. The kit's MIM is at most 30 um on
-a side, so each capacitor is a number of square units, one instance each. `ligret rail stbyrail` wrote
+into the schematic, and the fixed device sizes are in the generator. The kit's Magic generator draws
+MIM capacitors of at most 30 um on a side, so each capacitor is a number of square units, one instance
+each. `ligret rail stbyrail` wrote
 the ladder's counts, the header's fingers and the tail's width there (run
 `rail-stbyrail-size-cells65536-own`, on the own engine with 6 workers). It measures the reference at
 tt, sets the counts for Vret with both legs even and a ladder current of at most 6 nA, takes the least
@@ -78,8 +79,8 @@ script ends with Magic's full DRC, and the Makefile keeps the GDS only when it c
 The source and drain contacts keep the rule's 55 nm from a long gate and sit further from a short one,
 so that the gate's riser passes between them. A first drawing kept 250 nm on every gate, and its
 longer diffusions leaked more at 125 C. The schematic gives its transistors no diffusion areas, so
-only the extracted netlist sees this leakage. We ran the rail bench's deck from signoff's folder by hand
-at tt, 125 C, 1.62 V with a 20 ms standby and read the rail at 18.9 ms:
+only the extracted netlist sees this leakage. The rail bench's deck from signoff's folder, run alone with
+ngspice at tt, 125 C, 1.62 V with a 20 ms standby, gave the rail at 18.9 ms:
 
 | extracted rail | rail (mV) | `ref` (mV) |
 |---|---|---|
@@ -87,13 +88,13 @@ at tt, 125 C, 1.62 V with a 20 ms standby and read the rail at 18.9 ms:
 | the same with every diffusion area set to 0 | 465.2 | 133.2 |
 | short diffusions, reference branch 2 um | 427.6 | 122.6 |
 | the same with the follower's and its sink's diffusion areas set to 0 | 464.8 | 133.2 |
-| the same with the branch at 8 um, its width edited in that netlist | 466.2 | 133.5 |
+| short diffusions, reference branch 8 um, its width edited in that netlist | 466.2 | 133.5 |
 
 With the 2 um branch the follower's source junction carried 0.63 nA against the branch's 2.1 nA. The
 8 um branch is the committed one, and it also raised `ref` at 27 C, which `ligret rail stbyrail`
 answered with the upper leg's 64 segments.
 
-| | |
+| item | figure |
 |---|---|
 | size | 140.17 by 1129.85 um |
 | area | 158,400 um2 (signoff's `stbyrail.area_um2`) |
@@ -165,7 +166,8 @@ The temperature and supply crossings at tt in the same sign-off (`rail_band_cros
 
 At 125 C the rail stays in its band. Before the compensation of this note the loop went into a
 relaxation oscillation there, with a period of 77 to 87 us between about 0.2 V and 1.5 V (band -1036 mV
-on the schematic). At 125 C the adaptive tail draws some 0.6 uA against a bank of 4.8 uA.
+on the schematic). At 125 C the rail's own draw rises to some 0.6 uA against a bank of 4.8 uA, mostly
+the adaptive tail and its sense branch.
 
 ## Crossings
 
