@@ -45,6 +45,18 @@ extracted netlist.
   legs (16 units of 16 um and 25 units of 14 um) make `fb` follow the rail at high frequency.
 - **Decap.** 25 cap_mim_m3_1 units of 28 by 28 um (about 40 pF) beside the bank's own 185 pF.
 
+| part | devices | W by L (um) or size |
+|---|---|---|
+| bias | XPB1, XPB2 pfet_01v8; XNB1, XNB2 nfet_01v8; XSU pfet_01v8 start-up; 38 res_high_po segments | 1 by 8, 1 by 8; 1 by 8, 8 by 8; 0.42 by 1 |
+| reference | XPR pfet_01v8; XN2, XN4 nfet_01v8; XN1 nfet_01v8_lvt; one MIM unit | 8 by 8; 16 by 16; 64 by 8; 30 by 30 |
+| amplifier | XPT pfet_01v8 tail; XPI1, XPI2 pfet_01v8 pair; XNL1, XNL2 nfet_01v8 mirror | 4 by 8; 32 by 16; 16 by 4 |
+| driver and header | XNC nfet_01v8; XPD pfet_01v8 diode; XPH1, XPH2 pfet_01v8 fingers | 0.42 by 0.5; 0.42 by 8; 2 by 1 |
+| standby control | XIP pfet_01v8, XIN nfet_01v8 inverter; XSW nfet_01v8 | 0.42 by 0.15; 1 by 0.15 |
+| compensation | two MIM units from the rail to `a` | 30 by 30 |
+| adaptive tail | XPA pfet_01v8 sense; XNA1, XNA2 nfet_01v8; XPA1, XPA2 pfet_01v8; 8 res_high_po segments; four MIM units | 0.84 by 8; 1 by 8; 1 by 8, 2 by 8; 30 by 30 |
+| ladder | 64 and 26 res_high_po segments; 16 and 25 MIM units across the legs | 0.35 by 1000; 16 by 16, 14 by 14 |
+| decap | 25 MIM units | 28 by 28 |
+
 The sizes are in `blocks/stbyrail/params.tcl`, which `blocks/stbyrail/xschem/make_stbyrail.py` turns
 into the schematic, and the fixed device sizes are in the generator. The kit's Magic generator draws
 MIM capacitors of at most 30 um on a side, so each capacitor is a number of square units, one instance
