@@ -35,9 +35,16 @@ extracted netlist.
   mirror's diode side, split the poles. A pfet of 0.84 by 8 um on the header's gate copies the header's
   current divided by 38 into a diode. Eight res_high_po segments and four MIM units of 30 by 30 um
   filter it, and a mirror adds twice the filtered copy, the header's current divided by 19, to the
-  amplifier's fixed tail, so the amplifier's bias follows the load. The filter stops a fast positive loop through the tail. It also
-  remembers the fully-on header of active mode, which speeds the amplifier at the entry into standby,
-  where the bank at 125 C discharges the rail at 20 to 25 mV/us.
+  amplifier's fixed tail, so the amplifier's bias follows the load. The filter stops a fast positive
+  loop through the tail. It also remembers the fully-on header of active mode, which speeds the
+  amplifier at the entry into standby, where the bank at 125 C discharges the rail at 20 to 25 mV/us.
+
+  We also tried, on the schematic, a standby nfet_01v8_lvt source follower in place of the header, with
+  3 pF on its gate, a preset of that gate in active mode and a bleeder at the entry. It held the band at
+  every condition we ran and settled every step within 1 mV, but drew 23 to 32 nA at 27 C and 104 to
+  113 nA at fs, 125 C, and needed a ladder of 33 and 13 segments and a dozen more devices, so we kept the
+  header. Capacitors from the rail to `o` (wrong sign) or to `h`, and an unfiltered adaptive tail, did
+  not stop the oscillation at 125 C.
 - **Ladder.** The upper leg (64 segments) runs from the rail to `fb` and the lower leg (26 segments)
   from `fb` to VSS, each segment one res_high_po of 0.35 by 1000 um, and it draws 5.7 nA at Vret. The
   rail is `ref` times 90/26 plus the amplifier's offset. Halving a leg moves the rail to about 0.31 V
