@@ -71,7 +71,7 @@ run_deck() {  # deck core
 
 # TABLE_ONLY=1 prints the table of the runs already in RUN.
 if [ -z "${TABLE_ONLY:-}" ]; then
-    python3 "$BENCHES/make_rail_array.py" "$RUN" "${T_STANDBY:-30m}"
+    "$ROOT/build/venv/bin/python" "$BENCHES/make_rail_array.py" "$RUN" "${T_STANDBY:-30m}"
     run_deck rail_cells_short "$core_cells" &
     cells_pid=$!
     run_deck rail_array "$core_array" &
@@ -82,5 +82,5 @@ fi
 
 # The comparison fails (exit 1) when a run failed or printed no figure.
 set -o pipefail
-python3 "$BENCHES/make_rail_array.py" --compare "$RUN" | tee "$RUN/comparison.txt"
+"$ROOT/build/venv/bin/python" "$BENCHES/make_rail_array.py" --compare "$RUN" | tee "$RUN/comparison.txt"
 
