@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan had one review round before design work (R1 to R10), a second round after the cell was signed
-off (R11 to R15) and a third before the array and the rail (R16 to R23), all recorded in *Design review of
+off (R11 to R15) and a third before the array and the rail (R16 to R24), all recorded in *Design review of
 the LIGRET plan*. We keep one row per finding here with
 the test or run that covers it. A row whose cover belongs to a part not built
 yet says so, and ``signoff/pending`` holds that part.
@@ -152,7 +152,7 @@ yet says so, and ``signoff/pending`` holds that part.
        synthetic sample sets in which the bound covered the true tail in 95.06%. CI's recomputation is not
        built (pending ``ligret:vret``).
 
-.. list-table:: Third round (R16 to R23)
+.. list-table:: Third round (R16 to R24)
    :header-rows: 1
    :widths: 6 30 10 27 27
 
@@ -176,18 +176,17 @@ yet says so, and ``signoff/pending`` holds that part.
        with VDD at 1.62 V and 1.98 V.
      - The ladder divides the rail back to a threshold-difference reference of about 0.14 V. The own row
        ``rail_band_crossings`` runs at tt at both temperatures and both supplies, and holds on the extracted
-       rail (band 26.7 mV or more), after a compensation capacitor and an adaptive tail stopped the
-       relaxation oscillation at 125 C. ``make rail-crossings`` runs the process crossings outside CI, all in
-       the band (doc/stbyrail.md).
+       rail (band 17.3 mV or more) with benches that resolve the loop (R24). ``make rail-crossings`` runs the
+       process crossings outside CI, all in the band (*The standby rail*, Crossings).
    * - R18
      - At 1.62 V and -40 C the bank leaks only 29 to 46 nA, so a rail that draws its whole 98 nA budget costs
        more than it saves.
      - breaks a command
      - The budget stays the ceiling for P(v), the rail's design target is at most 25 nA, and a stretch row
        prints the standby ratio at the 1.62 V crossings.
-     - The rail draws 21.2 to 29.3 nA at the five corners on the extracted rail (own row ``rail_draw``),
+     - The rail draws 21.1 to 30.2 nA at the five corners on the extracted rail (own row ``rail_draw``),
        over the target at ff, sf and fs (pending ``ligret:rail-draw``), and the stretch row
-       ``standby_ratio_crossings`` gives 0.52 at -40 C and 1.62 V (doc/stbyrail.md).
+       ``standby_ratio_crossings`` gives 0.51 at -40 C and 1.62 V (*The standby rail*, Figures).
    * - R19
      - Fourteen row runs of the array plus fourteen for faults that repeat whole rows take 39 to 46 minutes
        on 2 cores against the array's 25.
@@ -215,8 +214,8 @@ yet says so, and ``signoff/pending`` holds that part.
        CI and compared at one point.
      - The bank is two extracted cells, one per state, each mirrored 32,767 times.
        ``blocks/stbyrail/benches/run_rail_array.sh`` ran the extracted rail once with the extracted array
-       mirrored 255 more times, at tt, 27 C, 30 ms of standby: the rail within 0.003 mV and the current from
-       VDD within 0.3% of the two-cell bank's (doc/stbyrail.md, The array as the load).
+       mirrored 255 more times, at tt, 27 C, 30 ms of standby: the rail within 0.007 mV and the current from
+       VDD within 0.1% of the two-cell bank's (*The standby rail*, The array as the load).
    * - R22
      - In standby the bit lines carry 11 to 79% of a cell's current at 0.48 V, so a mirror of the VDD pin
        alone is up to 5 times too light.
@@ -231,6 +230,11 @@ yet says so, and ``signoff/pending`` holds that part.
      - Both ladder faults land at least 30 mV outside the band.
      - The ladder divides the rail back to a reference of about 0.14 V, so the halved legs put the rail near
        0.31 V and 0.83 V, and both faults are caught in the rail's sign-off.
+   * - R24
+     - Above 70 C the loop lacked phase margin; gear at 2 us hid the oscillation.
+     - breaks a binding row
+     - A driver whose gain falls as current rises; trapezoidal benches, step following the bank.
+     - *The standby rail*, Figures.
 
 Second review
 -------------

@@ -77,6 +77,45 @@ def test_the_band_is_the_rails_distance_from_the_nearer_edge(rail_tt):
         assert abs(figures["band_mv"] - expected) < 2, (kind, figures["band_mv"], expected)
 
 
+def expected_step_and_standby(bank_active_na):
+    """The rail bench's cap on the time step (us) and its standby (ms) for a bank
+    current at VDD: 2 us up to 0.5 uA and 100 ms up to 1 uA, each shrinking
+    inversely above, to at least 0.1 us and 10 ms."""
+    microamps = bank_active_na / 1000
+    return max(0.1, min(2.0, 2.0 * 0.5 / microamps)), max(10.0, min(100.0, 100.0 / microamps))
+
+
+def test_the_hand_rule_for_the_step_and_the_standby_holds_at_each_limit():
+    assert expected_step_and_standby(400) == (2.0, 100.0)
+    assert expected_step_and_standby(600) == pytest.approx((2.0 * 0.5 / 0.6, 100.0))
+    assert expected_step_and_standby(2000) == pytest.approx((0.5, 50.0))
+    assert expected_step_and_standby(8000) == pytest.approx((0.125, 12.5))
+    assert expected_step_and_standby(12000) == (0.1, 10.0)
+
+
+def test_at_27_c_the_bench_runs_100_ms_with_a_2_us_step(rail_tt):
+    for kind, outcome in rail_tt.items():
+        assert outcome.error is None, f"rail through {kind}: {outcome.error}"
+        figures = outcome.figures
+        assert figures["bank_active_na"] < 500, kind
+        assert (figures["step_us"], figures["standby_ms"]) == pytest.approx((2.0, 100.0), rel=1e-6), kind
+
+
+def test_at_125_c_the_step_and_the_standby_shrink_with_the_banks_current(tmp_path):
+    """The own engine at tt, 125 C, 1.62 V on the schematic, where the bank at
+    VDD draws some 6.5 uA: the printed cap and standby against the rule above,
+    from the bank current that the same run prints."""
+    job = engine.Job(1, "tt", 1.62, 125.0, None, 1)
+    outcome = both_engines.run_once("own", SHEET, SHEET.bench("rail"), tmp_path, job)
+    assert outcome.error is None, outcome.error
+    figures = outcome.figures
+    assert figures["bank_active_na"] > 2000, figures
+    step, standby = expected_step_and_standby(figures["bank_active_na"])
+    assert figures["step_us"] == pytest.approx(step, rel=0.01), figures
+    assert figures["standby_ms"] == pytest.approx(standby, rel=0.01), figures
+    assert figures["step_us"] < 0.5 and figures["standby_ms"] < 30, figures
+
+
 def test_a_missing_vret_fails_the_bench_through_both_engines(tmp_path):
     project = project_copy(tmp_path, "vret.spice")
     sheet = datasheet.parse(project / "blocks" / "stbyrail" / "cace" / "stbyrail.yaml", "stbyrail")
@@ -92,7 +131,8 @@ def test_ligret_bench_prints_every_figure_with_its_unit_and_the_rows(tmp_path):
     result = ligret("bench", "stbyrail", "rail", "--corner", "tt", "--engine", "own", "--jobs", "1", cwd=project)
     assert result.returncode == 0, result.stdout + result.stderr
     units = {"band_mv": "mV ", "error_mv": "mV ", "standby_ratio": "", "draw_na": "nA ", "entry_ms": "ms ",
-             "return_us": "us ", "vrail_mv": "mV ", "bank_standby_na": "nA ", "bank_active_na": "nA "}
+             "return_us": "us ", "vrail_mv": "mV ", "bank_standby_na": "nA ", "bank_active_na": "nA ",
+             "step_us": "us ", "standby_ms": "ms "}
     for figure, unit in units.items():
         assert re.search(rf"(?m)^{figure} = \S+ {unit}at tt, 27 C, 1.8 V$", result.stdout), (figure, result.stdout)
     for row in ("rail_band", "standby_ratio", "rail_error"):

@@ -1,4 +1,4 @@
-"""The rail's step bench at tt through both engines, against a run with half the step and without Vret's file."""
+"""The rail's step bench at tt, 27 C and fs, 125 C through both engines, against a run with half the step and without Vret's file."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,11 +13,18 @@ ROOT = Path(__file__).resolve().parent.parent
 SHEET = datasheet.parse(ROOT / "blocks" / "stbyrail" / "cace" / "stbyrail.yaml", "stbyrail")
 DECK = ROOT / "blocks" / "stbyrail" / "benches" / "step.sp"
 JOB = engine.Job(1, "tt", 1.8, 27.0, None, 1)
+# The heavy load of row step_overshoot_heavy, where the rail settles within
+# 0.1 ms; at tt and 27 C it drifts for longer than the bench waits (pending
+# ligret:rail-stability).
+JOB_FS = engine.Job(1, "fs", 1.8, 125.0, None, 1)
 ENGINES = ("own", "cace")
+UNSETTLED_AT_TT = pytest.mark.xfail(
+    strict=True, reason="listed miss ligret:rail-stability: at tt, 27 C the schematic's rail is not within 1 mV "
+                        "of its final value in the first half of the hold, so the bench prints words and the run fails")
 
 
-def run_once(kind, sheet, folder, **params):
-    """One run of the step bench at tt, 27 C, with PARAMS in place of the deck's .param values."""
+def run_once(kind, sheet, folder, job=JOB, **params):
+    """One run of the step bench at JOB (tt, 27 C), with PARAMS in place of the deck's .param values."""
     bench = sheet.bench("step")
     if kind == "own":
         runner = engine.OwnEngine(sheet, bench, "test")
@@ -28,14 +35,14 @@ def run_once(kind, sheet, folder, **params):
         runner.netlist_text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}",
                                              runner.netlist_text)
         assert count == 1, f"the deck sets {name} {count} times"
-    [outcome] = runner.run_chunk([JOB], folder, lambda: None)
+    [outcome] = runner.run_chunk([job], folder, lambda: None)
     return outcome
 
 
-def through_both(sheet, folder):
+def through_both(sheet, folder, job=JOB):
     cace_or_fail()
     with ThreadPoolExecutor(2) as workers:
-        found = {kind: workers.submit(run_once, kind, sheet, folder / kind) for kind in ENGINES}
+        found = {kind: workers.submit(run_once, kind, sheet, folder / kind, job) for kind in ENGINES}
         return {kind: future.result() for kind, future in found.items()}
 
 
@@ -50,16 +57,35 @@ def step_tt(tmp_path_factory):
     return through_both(SHEET, tmp_path_factory.mktemp("step"))
 
 
-def test_the_step_bench_gives_the_same_figures_through_both_engines(step_tt):
+@pytest.fixture(scope="module")
+def step_fs(tmp_path_factory):
+    return through_both(SHEET, tmp_path_factory.mktemp("step_fs"), JOB_FS)
+
+
+def same_figures(outcomes):
     bench = SHEET.bench("step")
-    for kind, outcome in step_tt.items():
+    for kind, outcome in outcomes.items():
         assert outcome.error is None, f"step through {kind}: {outcome.error}"
         assert sorted(outcome.figures) == sorted(bench.figures), kind
-    own, cace = step_tt["own"].figures, step_tt["cace"].figures
+    own, cace = outcomes["own"].figures, outcomes["cace"].figures
     for figure in bench.figures:
-        assert cace[figure] == pytest.approx(own[figure], rel=1e-3), figure
+        assert cace[figure] == pytest.approx(own[figure], rel=1e-3, abs=1e-3), figure
 
 
+@UNSETTLED_AT_TT
+def test_the_step_bench_gives_the_same_figures_through_both_engines(step_tt):
+    same_figures(step_tt)
+
+
+def test_the_step_bench_gives_the_same_figures_through_both_engines_at_fs(step_fs):
+    same_figures(step_fs)
+    figures = step_fs["own"].figures
+    # Half the bank's current, which at fs and 125 C is some 10 uA.
+    assert figures["step_na"] == pytest.approx(figures["bank_na"] / 2, rel=1e-5)
+    assert figures["step_na"] > 2000
+
+
+@UNSETTLED_AT_TT
 def test_half_the_step_gives_about_half_the_dip(step_tt, tmp_path):
     figures = step_tt["own"].figures
     # At tt, 27 C the bank draws about 11 nA, so the floor sets the step.

@@ -8,7 +8,7 @@ set bias_segments 38
 set header_w 2
 set header_l 1
 set header_fingers 2
-set driver_w 0.42
+set driver_w 2.5
 set driver_l 8
 set tail_w 4
 set reference_w 8
@@ -22,7 +22,7 @@ set reference_cap_side 30
 set miller_side 30
 set miller_units 2
 set adaptive_w 0.84
-set boost_w 2
+set boost_w 4
 set filter_segments 8
 set filter_cap_side 30
 set filter_cap_units 4

@@ -116,7 +116,7 @@ SEQUENCE = f"""* SEQUENCE: the rail bench's (100 us active, standby, 300 us acti
 .param t_end={{t_off+300u}}
 * The rail bench's options. KLU solves the array's 1,536 devices faster than
 * the default solver, and both decks use it so that they differ in the load only.
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=trap
 .option klu
 .csparam t_on={{t_on}}
 .csparam t_off={{t_off}}
@@ -127,7 +127,8 @@ SEQUENCE = f"""* SEQUENCE: the rail bench's (100 us active, standby, 300 us acti
 """
 
 COMMON_CONTROL_HEAD = """.control
-* The step is capped at 2 us, as in rail.sp.
+* The step is capped at 2 us, as rail.sp caps it at tt, 27 C, where the bank's
+* active current lies under 0.5 uA.
 tran 10u $&t_end 0 2u
 let upper = 2 * vret - vret_floor
 let rail = v(vrail)

@@ -66,7 +66,7 @@ tools:
       format: ascii
       suffix: .data
       variables: [band_mv, error_mv, standby_ratio, draw_na, entry_ms, return_us, vrail_mv, bank_standby_na,
-                  bank_active_na]
+                  bank_active_na, step_us, standby_ms]
       spiceinit_path: cace/spiceinit
   step: &step_tool
     ngspice:
@@ -82,8 +82,9 @@ parameters:
   rail:
     display: Standby rail
     description: >-
-      100 us at VDD, 200 ms in standby and 300 us back at VDD, with a bank of 65,536 extracted cells,
-      half in each state, on VRAIL; Vret and the floor come from blocks/stbyrail/vret.spice
+      100 us at VDD, 10 to 100 ms in standby and 300 us back at VDD, with a bank of 65,536 extracted
+      cells, half in each state, on VRAIL; the standby and the step shorten as the bank's active current
+      rises; Vret and the floor come from blocks/stbyrail/vret.spice
     tool: *rail_tool
     spec:
       band_mv:
@@ -129,6 +130,16 @@ parameters:
       bank_active_na:
         display: Bank current at VDD before standby
         unit: nA
+        typical:
+          value: any
+      step_us:
+        display: Largest time step of the run
+        unit: us
+        typical:
+          value: any
+      standby_ms:
+        display: Length of the standby
+        unit: ms
         typical:
           value: any
     rows:

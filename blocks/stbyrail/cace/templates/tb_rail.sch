@@ -44,24 +44,61 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 * by cells/2 - 1 more, so the bank's current and capacitance both scale.
 .param cells=65536
 .param t_on=100u
+* The standby is at most 100 ms, which the entry into the band takes up to
+* 43 ms of at -40 C, and the step at most 2 us. Both shrink as the bank's
+* active current passes 1 uA and 0.5 uA (below).
 .param t_standby=100m
 .param t_off=\{t_on+t_standby\}
 .param t_end=\{t_off+300u\}
+.param step_scale=1
 .ic v(xload0.q)=0 v(xload0.qb)=\{vdd\} v(xload1.q)=\{vdd\} v(xload1.qb)=0 v(vrail)=\{vdd\}
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=trap
 .csparam cells=\{cells\}
 .csparam t_on=\{t_on\}
-.csparam t_off=\{t_off\}
-.csparam t_end=\{t_end\}
+.csparam step_scale=\{step_scale\}
 .csparam vret=\{vret\}
 .csparam vret_floor=\{vret_floor\}
 .csparam vhigh=\{vdd\}
 
 .control
-* The step is capped at 2 us. With a 1 ms cap Newton landed the load cells on
-* their metastable point at the entry into the band, and a 20 us cap damped
-* the loop's ringing at sf in the integration and hid it.
-tran 10u $&t_end 0 2u
+* TIME STEP AND STANDBY
+* Trapezoidal integration adds no damping of its own, so it cannot settle on
+* an unstable operating point, as gear with a 2 us step can at 125 C. At
+* 125 C the header turns fully on in bursts shorter than 1 us, so the cap on
+* the step follows the bank's speed: 2 us up to an active bank current of
+* 0.5 uA, inversely above it, and at least 0.1 us. The entry into the band is
+* as much faster, so the standby shortens inversely from 1 uA, to at least
+* 10 ms. A short run in active mode reads the bank's current first.
+tran 1u 90u 0 1u
+let last = length(time) - 1
+let i_act = (i(vsense0)[last] + i(vsense1)[last]) * cells / 2
+let t_max = 2u
+if i_act gt 0.5u
+  let t_max = 2u * 0.5u / i_act
+end
+if t_max lt 0.1u
+  let t_max = 0.1u
+end
+let t_max = t_max * step_scale
+let standby = 100m
+if i_act gt 1u
+  let standby = 100m * 1u / i_act
+end
+if standby lt 10m
+  let standby = 10m
+end
+let t_end = t_on + standby + 300u
+let step_us = 1e6 * t_max
+let standby_ms = 1000 * standby
+* Vectors made here stay with this first run, so the second takes the
+* figures as words.
+set standby = \\"$&standby\\"
+set step_us = \\"$&step_us\\"
+set standby_ms = \\"$&standby_ms\\"
+alterparam t_standby = $standby
+reset
+tran 10u $&t_end 0 $&t_max
+let t_off = t_on + $standby
 let upper = 2 * vret - vret_floor
 let rail = v(vrail)
 let during = (time ge t_on) * (time le t_off)
@@ -119,6 +156,8 @@ echo \\"entry_ms = $&entry_ms\\"
 echo \\"return_us = $&return_us\\"
 let vrail_mv = 1000 * vrail_standby
 echo \\"vrail_mv = $&vrail_mv\\"
+echo \\"step_us = $step_us\\"
+echo \\"standby_ms = $standby_ms\\"
 let bank_standby_na = 1e9 * bank_standby
 let bank_active_na = 1e9 * bank_active
 echo \\"bank_standby_na = $&bank_standby_na\\"
@@ -139,5 +178,5 @@ C {code_shown.sym} 1400 0 0 0 {name=cace only_toplevel=false spice_ignore="tclev
 .param vdd=CACE\{vdd\}
 .include CACE\{DUT_path\}
 .control
-echo \\"$&band_mv $&error_mv $&standby_ratio $&draw_na $&entry_ms $&return_us $&vrail_mv $&bank_standby_na $&bank_active_na\\" > CACE\{filename\}_CACE\{N\}.data
+echo \\"$&band_mv $&error_mv $&standby_ratio $&draw_na $&entry_ms $&return_us $&vrail_mv $&bank_standby_na $&bank_active_na $step_us $standby_ms\\" > CACE\{filename\}_CACE\{N\}.data
 .endc"}

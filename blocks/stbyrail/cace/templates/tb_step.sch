@@ -69,7 +69,7 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 * then lifts the rail to 1.7 V. The cells' low nodes hold their states.
 .nodeset v(vrail)=\{vret\} v(xload0.qb)=\{vret\} v(xload1.q)=\{vret\}
 .ic v(xload0.q)=0 v(xload1.qb)=0
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=trap
 .csparam cells=\{cells\}
 .csparam t_step=\{t_step\}
 .csparam t_hold=\{t_hold\}
@@ -82,11 +82,12 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 * STEP HEIGHT
 * The run stops 10 us before the step to read the bank's current. Its stop
 * condition holds at every later point, so it is deleted before the resume.
-* The step is capped at 2 us, since at 20 us gear damps the loop's ringing
-* (at tt, 85 C it hides an oscillation of some 15 kHz).
+* Trapezoidal integration with the step capped at 0.1 us, as the rail bench
+* at the heaviest bank: gear with a 2 us cap damps the header's bursts of
+* under 1 us at 125 C and can settle on an unstable operating point.
 let t_sense = t_step - 10u
 stop when time > $&t_sense
-tran 1u $&t_end 0 2u
+tran 1u $&t_end 0 0.1u
 let last = length(time) - 1
 let bank = (i(vsense0)[last] + i(vsense1)[last]) * cells / 2
 let i_step = step_fraction * bank

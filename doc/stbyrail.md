@@ -25,26 +25,41 @@ extracted netlist.
 - **Bias.** A weak-inversion beta multiplier with a res_high_po resistor gives about 2 nA per
   branch. A long pfet_01v8 held off leaks into it as its start-up. A short pfet_01v8_lvt there leaked
   134 nA at fs, so we changed it.
-- **Amplifier and header.** A pfet pair (32 by 16 um each) with an nfet mirror (16 by 4 um) drives a
-  small nfet, which sinks the current of a diode-connected pfet. The two header fingers mirror that
-  diode. With `STBY` low an nfet pulls the header's gate to VSS. The pair and the mirror are large for
-  the offset (3 sigma 12.9 mV at the rail over 20 samples).
+- **Amplifier and header.** A pfet pair (16 by 8 um each) with an nfet mirror (16 by 2 um) drives a
+  long nfet_01v8_lvt (0.42 by 8 um), which sinks the current of a diode-connected pfet (2.5 by 8 um).
+  The two header fingers mirror that diode, which carries the header's current divided by 13. With
+  `STBY` low an nfet pulls the header's gate to VSS. The pair and the mirror are sized for the offset
+  (3 sigma 14.0 mV at the rail over 20 samples).
 - **Compensation.** The header is a current source, so the rail is an integrator whose gain grows with
   the bank's current, from 0.2 nA at -40 C to about 10 uA at 125 C, while the amplifier's output is a
   second slow pole at its few nA. Two MIM units of 30 by 30 um (3.6 pF) from the rail to `a`, the
-  mirror's diode side, split the poles. A pfet of 0.84 by 8 um on the header's gate copies the header's
-  current divided by 38 into a diode. Eight res_high_po segments and four MIM units of 30 by 30 um
-  filter it, and a mirror adds twice the filtered copy, the header's current divided by 19, to the
-  amplifier's fixed tail, so the amplifier's bias follows the load. The filter stops a fast positive
-  loop through the tail. It also remembers the fully-on header of active mode, which speeds the
-  amplifier at the entry into standby, where the bank at 125 C discharges the rail at 20 to 25 mV/us.
+  mirror's diode side, feed the rail's slope into the mirror and add a zero. A pfet of 0.84 by 8 um on
+  the header's gate copies the header's current divided by 38 into a diode. Eight res_high_po segments
+  and four MIM units of 30 by 30 um filter it, and a mirror adds four times the filtered copy, the
+  header's current divided by 9.5, to the amplifier's fixed tail, so the amplifier's bias follows the
+  load. The filter stops a fast positive loop through the tail. It also remembers the fully-on header
+  of active mode, which speeds the amplifier at the entry into standby, where the bank at 125 C
+  discharges the rail at 20 to 25 mV/us.
+
+  The loop's gain at the header grows with the bank's current faster than the amplifier's poles, and
+  with a driver of constant gain the loop would cross unity at 0.2 to 1.3 MHz above about 70 C with no
+  phase margin, and the rail would oscillate above its band. The driver takes its gain down as the
+  current rises: its nfet and the diode run in moderate to strong inversion at 125 C, where the
+  header's current divided by 13 flows, and stay in weak inversion at 27 C. The short mirror and the
+  small pair lower the amplifier's gain between its poles. We measured the loop's gain on the
+  schematic, broken at the driver nfet's gate with a 1e12 H inductor and a 1 F capacitor at the
+  operating point of the rail bench, outside the repository: the least phase margin over tt, ss, ff, sf
+  and fs from 27 C to 125 C at 1.8 V, and at 125 C with VDD at 1.62 V and 1.98 V, is 22 degrees (fs,
+  100 C); at -40 C it is 76 degrees. The diode's current adds some 0.25 uA to the rail's draw at
+  125 C.
 
   We also tried, on the schematic, a standby nfet_01v8_lvt source follower in place of the header, with
   3 pF on its gate, a preset of that gate in active mode and a bleeder at the entry. It held the band at
   every condition we ran and settled every step within 1 mV, but drew 23 to 32 nA at 27 C and 104 to
   113 nA at fs, 125 C, and needed a ladder of 33 and 13 segments and a dozen more devices, so we kept the
   header. Capacitors from the rail to `o` (wrong sign) or to `h`, and an unfiltered adaptive tail, did
-  not stop the oscillation at 125 C.
+  not stop the oscillation at 125 C. The compensations tried against the oscillation above 70 C are in
+  the commit that changed the driver.
 - **Ladder.** The upper leg (64 segments) runs from the rail to `fb` and the lower leg (26 segments)
   from `fb` to VSS, each segment one res_high_po of 0.35 by 1000 um, and it draws 5.7 nA at Vret. The
   rail is `ref` times 90/26 plus the amplifier's offset. Halving a leg moves the rail to about 0.31 V
@@ -56,11 +71,11 @@ extracted netlist.
 |---|---|---|
 | bias | XPB1, XPB2 pfet_01v8; XNB1, XNB2 nfet_01v8; XSU pfet_01v8 start-up; 38 res_high_po segments | 1 by 8, 1 by 8; 1 by 8, 8 by 8; 0.42 by 1 |
 | reference | XPR pfet_01v8; XN2, XN4 nfet_01v8; XN1 nfet_01v8_lvt; one MIM unit | 8 by 8; 16 by 16; 64 by 8; 30 by 30 |
-| amplifier | XPT pfet_01v8 tail; XPI1, XPI2 pfet_01v8 pair; XNL1, XNL2 nfet_01v8 mirror | 4 by 8; 32 by 16; 16 by 4 |
-| driver and header | XNC nfet_01v8; XPD pfet_01v8 diode; XPH1, XPH2 pfet_01v8 fingers | 0.42 by 0.5; 0.42 by 8; 2 by 1 |
+| amplifier | XPT pfet_01v8 tail; XPI1, XPI2 pfet_01v8 pair; XNL1, XNL2 nfet_01v8 mirror | 4 by 8; 16 by 8; 16 by 2 |
+| driver and header | XNC nfet_01v8_lvt; XPD pfet_01v8 diode; XPH1, XPH2 pfet_01v8 fingers | 0.42 by 8; 2.5 by 8; 2 by 1 |
 | standby control | XIP pfet_01v8, XIN nfet_01v8 inverter; XSW nfet_01v8 | 0.42 by 0.15; 1 by 0.15 |
 | compensation | two MIM units from the rail to `a` | 30 by 30 |
-| adaptive tail | XPA pfet_01v8 sense; XNA1, XNA2 nfet_01v8; XPA1, XPA2 pfet_01v8; 8 res_high_po segments; four MIM units | 0.84 by 8; 1 by 8; 1 by 8, 2 by 8; 30 by 30 |
+| adaptive tail | XPA pfet_01v8 sense; XNA1, XNA2 nfet_01v8; XPA1, XPA2 pfet_01v8; 8 res_high_po segments; four MIM units | 0.84 by 8; 1 by 8; 1 by 8, 4 by 8; 30 by 30 |
 | ladder | 64 and 26 res_high_po segments; 16 and 25 MIM units across the legs | 0.35 by 1000; 16 by 16, 14 by 14 |
 | decap | 25 MIM units | 28 by 28 |
 
@@ -73,7 +88,8 @@ the ladder's counts, the header's fingers and the tail's width there (run
 tt, sets the counts for Vret with both legs even and a ladder current of at most 6 nA, takes the least
 header fingers that keep the rail at 90% of VDD in active mode at fs, 125 C, 1.62 V, and the widest
 tail whose draw at tt stays under 25 nA. With the larger reference branch it moved the upper leg from
-66 to 64 segments.
+66 to 64 segments, and with the present amplifier and driver it left every size as it was (rail 478.1
+mV at tt, 27 C).
 
 ## Layout
 
@@ -115,12 +131,12 @@ answered with the upper leg's 64 segments.
 
 | item | figure |
 |---|---|
-| size | 140.17 by 1129.85 um |
-| area | 158,400 um2 (signoff's `stbyrail.area_um2`) |
+| size | 135.07 by 1114.05 um |
+| area | 150,474 um2 (signoff's `stbyrail.area_um2`) |
 | resistor field | 136 strips over 140 pitches, about 117 by 1004 um |
 | MIM above the field | 34,900 um2 |
 | bank of 65,536 cells | 593,200 um2 (3.34 by 2.71 um a cell) |
-| rail against the bank | 26.7% |
+| rail against the bank | 25.4% |
 
 The res_high_po ladder and bias resistor take three quarters of the area. The kit's res_xhigh_po has
 about six times the sheet resistance and would shrink the field about six times, with the MIM units
@@ -133,10 +149,17 @@ four ports.
 `rail` (`blocks/stbyrail/cace/templates/tb_rail.sch`, netlisted to `blocks/stbyrail/benches/rail.sp`)
 loads the rail with two extracted cells, one in each state, each with its whole current (VDD, BL and
 BLB) mirrored 32,767 times, so that the bank of 65,536 cells has both current and capacitance. It runs
-100 us active, 100 ms of standby and 300 us active again, with the step capped at 2 us. With a 1 ms
-cap Newton put both load cells on their metastable point at the entry into the band, which the
-mirror then multiplied into a bank crowbar current, and a 20 us cap damped the loop's ringing in the
-integration, so that a rail that rang at sf read as settled.
+100 us active, a standby and 300 us active again. A first run of 90 us in active mode reads the
+bank's current, and the standby and the cap on the time step follow it: 100 ms and 2 us up to 1 uA and
+0.5 uA, and inversely less above, to at least 10 ms and 0.1 us (at tt, 125 C, 1.62 V: 15.4 ms and
+0.154 us). The entry into the band takes up to 47 ms at -40 C and about 1 ms at 125 C. The integration
+is trapezoidal, which adds no damping of its own. Gear with a 2 us cap damps the header's bursts of
+under 1 us at 125 C and can settle on an unstable operating point, so that a rail oscillating far above
+its band reads as flat. With a 1 ms cap Newton puts both load cells on their metastable point at the
+entry into the band, which the mirror then multiplies into a bank crowbar current. The deck's
+`step_scale` multiplies the cap, so that a run can halve it: at tt, 125 C with VDD at 1.62 V and 1.98
+V and at ss and fs, 125 C, 1.62 V, half the cap gave the same `band_mv` to 0.001 mV (signoff sim with
+`--at step_scale=0.5`, extracted rail).
 
 | figure | definition |
 |---|---|
@@ -147,6 +170,8 @@ integration, so that a rail that rang at sf read as settled.
 | `entry_ms` | the time from `STBY` rising to the first entry into the band |
 | `return_us` | the time from `STBY` falling until the rail reaches 90% of VDD |
 | `vrail_mv` | the rail at the end of standby |
+| `step_us` | the cap on the time step |
+| `standby_ms` | the standby's length |
 
 The rail enters the band at its upper edge, so a band or error taken from the very entry would read
 0 mV and 50 mV by construction. We take both over the settled half instead. At 125 C the header's
@@ -155,19 +180,19 @@ drop keeps the rail about 90 mV below VDD in active mode, so the return is judge
 ## Figures
 
 `signoff run signoff/stbyrail.toml` on the extracted rail, at the commit of this note, on 2 cores in
-348 s (the five corners with their resistor and capacitor corners, 1.8 V, 27 C):
+about 8 minutes (the five corners with their resistor and capacitor corners, 1.8 V, 27 C):
 
 | corner | band_mv | error_mv | standby_ratio | draw_na | entry_ms | return_us |
 |---|---|---|---|---|---|---|
-| tt | 49.06 | 0.94 | 0.222 | 23.49 | 20.55 | 9.53 |
-| ss | 36.97 | 13.03 | 0.149 | 21.19 | 31.24 | 9.74 |
-| ff | 38.35 | 11.65 | 0.340 | 28.17 | 11.15 | 9.07 |
-| sf | 46.93 | 3.07 | 0.352 | 29.33 | 6.68 | 10.51 |
-| fs | 49.93 | 0.07 | 0.249 | 27.63 | 19.12 | 7.97 |
+| tt | 49.66 | 0.34 | 0.221 | 23.40 | 20.55 | 10.07 |
+| ss | 37.70 | 12.30 | 0.148 | 21.05 | 31.25 | 9.96 |
+| ff | 37.99 | 12.01 | 0.340 | 28.23 | 11.15 | 8.51 |
+| sf | 45.85 | 4.15 | 0.355 | 30.17 | 6.70 | 11.58 |
+| fs | 47.91 | 2.09 | 0.247 | 27.28 | 19.13 | 8.50 |
 
 Over the 20 mismatch samples at tt (seed 1, rows `rail_band_mismatch` and `rail_offset`) the band is
-42.7 mV or more in every sample, and the rail lies between 466.5 and 492.3 mV at the mean less and plus
-3 sigma (3 sigma 12.9 mV). The worst error over the corners and the 3-sigma offset add to 25.9 mV,
+41.3 mV or more in every sample, and the rail lies between 465.4 and 493.5 mV at the mean less and plus
+3 sigma (3 sigma 14.0 mV). The worst error over the corners and the 3-sigma offset add to 26.3 mV,
 inside the 30 mV rail-error allowance. The draw stays far under the budget of 98.3 nA, but at ff, sf and
 fs it passes the design target of 25 nA, by the larger reference branch and the adaptive tail (pending
 `ligret:rail-draw`). `ligret rail stbyrail --vret check` makes the allowance check on the own engine
@@ -176,39 +201,59 @@ and the schematic, whose corners keep resistors and capacitors typical (pending 
 The temperature and supply crossings at tt in the same sign-off (`rail_band_crossings`, binding, and
 `standby_ratio_crossings`, stretch):
 
-| temperature, VDD | band_mv | error_mv | standby_ratio | draw_na |
-|---|---|---|---|---|
-| -40 C, 1.62 V | 45.80 | 4.20 | 0.520 | 19.04 |
-| -40 C, 1.98 V | 48.47 | 1.53 | 0.050 | 19.76 |
-| 125 C, 1.62 V | 26.75 | 23.25 | 0.837 | 620.5 |
-| 125 C, 1.98 V | 33.64 | 16.36 | 0.731 | 624.9 |
+| temperature, VDD | band_mv | error_mv | standby_ratio | draw_na | step_us | standby_ms |
+|---|---|---|---|---|---|---|
+| -40 C, 1.62 V | 49.66 | 0.34 | 0.512 | 18.73 | 2 | 100 |
+| -40 C, 1.98 V | 43.93 | 6.07 | 0.049 | 19.45 | 2 | 100 |
+| 125 C, 1.62 V | 17.34 | 32.66 | 0.875 | 873.8 | 0.154 | 15.4 |
+| 125 C, 1.98 V | 24.32 | 25.68 | 0.763 | 878.8 | 0.134 | 13.4 |
 
-At 125 C the rail stays in its band. Before the compensation of this note the loop went into a
-relaxation oscillation there, with a period of 77 to 87 us between about 0.2 V and 1.5 V (band -1036 mV
-on the schematic). At 125 C the rail's own draw rises to some 0.6 uA against a bank of 4.8 uA, mostly
-the adaptive tail and its sense branch.
+The rail sags as it warms, by 22 to 36 mV from 27 C to 125 C, but stays in its band. At ss `ref` is
+136.1 mV at 27 C, 1.8 V and 130.0 mV at 125 C, 1.62 V, a fall that the ladder multiplies by 3.5, and
+`fb` lies 0.9 and 4.6 mV under `ref` there, as the driver's gate rises from 0.34 to 0.63 V (the rail
+bench's deck from signoff's folder with measures of the three nets added, run alone with ngspice). At
+125 C the rail's own draw rises to 0.6 to 1.9 uA against a bank of
+3.4 to 10.6 uA, mostly the adaptive tail, its sense branch and the driver's diode.
+
+Each process at 125 C with VDD at 1.62 V and 1.98 V, and at 1.8 V from 27 C to 100 C, from
+`signoff sim signoff/stbyrail.toml rail --corner C --samples 0 --at temp=T --at vdd=V` on the extracted
+rail at the commit of this note (one run each; in every run `error_mv`, the largest distance from Vret
+over the settled half, equals the distance at the end of standby within 0.005 mV):
+
+| corner | 125 C, 1.62 V | 125 C, 1.98 V | 27 C | 50 C | 70 C | 85 C | 100 C |
+|---|---|---|---|---|---|---|---|
+| tt | 17.34 | 24.32 | 49.66 | 47.05 | 44.70 | 42.58 | 39.06 |
+| ss | 2.06 | 9.04 | 37.70 | 34.84 | 31.95 | 29.34 | 25.21 |
+| ff | 32.65 | 39.64 | 37.99 | 40.11 | 41.85 | 43.48 | 46.48 |
+| sf | 10.96 | 18.07 | 45.85 | 43.48 | 41.37 | 39.25 | 35.35 |
+| fs | 18.45 | 25.51 | 47.91 | 49.22 | 46.84 | 44.81 | 41.38 |
+
+(`band_mv` in mV; the columns from 27 C on are at 1.8 V.) The least, 2.06 mV at ss, 125 C, 1.62 V,
+leaves the rail 2 mV above the floor. With the 20 mismatch samples of the rows there (`--samples 20`,
+run once), 6 samples settle below the floor, the worst 6.57 mV under it (pending
+`ligret:rail-hot-margin`).
 
 ## Crossings
 
 `make rail-crossings` runs the rail bench once on the extracted rail at each process crossing of
 `blocks/stbyrail/crossings.toml`, outside CI. Slow and cold is ss and sf at -40 C, fast and hot is ff
 and fs at 125 C, both at 1.62 V, and the resistor corners run against the transistor corners at 27 C
-and 1.8 V. Each run takes 10 to 35 s on one core.
+and 1.8 V.
 
 | corner | process, res and cap | temperature, VDD | band_mv | error_mv | standby_ratio | draw_na |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, high | -40 C, 1.62 V | 33.09 | 16.91 | 0.408 | 18.53 |
-| sf_cold | sf, high | -40 C, 1.62 V | 46.03 | 3.97 | 0.460 | 16.81 |
-| ff_hot | ff, low | 125 C, 1.62 V | 43.61 | 6.39 | 0.766 | 993.5 |
-| fs_hot | fs, low | 125 C, 1.62 V | 31.52 | 18.48 | 0.785 | 1268.8 |
-| ff_rc_high | ff, high | 27 C, 1.8 V | 45.44 | 4.56 | 0.301 | 21.99 |
-| ss_rc_low | ss, low | 27 C, 1.8 V | 43.90 | 6.10 | 0.190 | 28.34 |
+| ss_cold | ss, high | -40 C, 1.62 V | 38.40 | 11.60 | 0.393 | 17.86 |
+| sf_cold | sf, high | -40 C, 1.62 V | 49.06 | 0.94 | 0.456 | 16.65 |
+| ff_hot | ff, low | 125 C, 1.62 V | 32.65 | 17.35 | 0.802 | 1440.0 |
+| fs_hot | fs, low | 125 C, 1.62 V | 18.45 | 31.55 | 0.825 | 1915.3 |
+| ff_rc_high | ff, high | 27 C, 1.8 V | 45.16 | 4.84 | 0.301 | 22.04 |
+| ss_rc_low | ss, low | 27 C, 1.8 V | 44.73 | 5.27 | 0.189 | 28.20 |
 
 The rail stays in its band at every crossing. The target exits 1, because at ff_hot and fs_hot the
-rail's own draw of 1.0 and 1.3 uA misses the `rail_draw` row that this configuration carries from the
-five corners at 27 C. The bank there leaks 7.9 and 10.6 uA, and the standby ratio stays under 0.8
-(pending `ligret:rail-draw`). On the schematic, before the compensation, the two hot crossings left
-the band by about 1 V.
+rail's own draw of 1.4 and 1.9 uA misses the `rail_draw` row that this configuration carries from the
+five corners at 27 C. The bank there leaks 7.8 and 10.5 uA, and the standby ratio stays under 0.83
+(pending `ligret:rail-draw`). At fs_hot the rail's error of 31.6 mV also passes the 20 mV of the
+stretch row `rail_error`, which the five corners hold at 27 C.
 
 ## The array as the load
 
@@ -221,18 +266,18 @@ would make a finding.
 
 | at 30.099 ms | two cells | array | array less cells |
 |---|---|---|---|
-| rail (mV) | 479.069 | 479.072 | +0.003 |
-| drawn from VDD (nA) | 34.69 | 34.59 | -0.10 (-0.3%) |
-| bank (nA) | 11.20 | 11.11 | -0.09 (-0.8%) |
-| rail's own draw (nA) | 23.49 | 23.48 | -0.02 |
-| entry into the band (ms after `STBY`) | 20.55 | 19.11 | -1.43 (-7.0%) |
+| rail (mV) | 479.669 | 479.662 | -0.007 |
+| drawn from VDD (nA) | 34.60 | 34.57 | -0.02 (-0.07%) |
+| bank (nA) | 11.20 | 11.19 | -0.01 (-0.1%) |
+| rail's own draw (nA) | 23.40 | 23.38 | -0.01 |
+| entry into the band (ms after `STBY`) | 20.55 | 18.97 | -1.58 (-7.7%) |
 | cells that kept their state | 2 of 2 | 256 of 256 | |
 
 The run is `RAIL_NETLIST=build/signoff/stbyrail/netlists/stbyrail.spice
-RUN=runs/rail-array-load-tt-extracted blocks/stbyrail/benches/run_rail_array.sh`, on signoff's
-extraction of the rail at the commit of this note; the array's deck took 299 s on one core. The bit
-lines carry 66% of the array's current. The array enters the band 1.4 ms sooner, which no row judges.
-The same run on the schematic of the earlier sizing gave +0.005 mV and -0.2%.
+RUN=runs/rail-array-load-tt-extracted-3 CORES=2,3 blocks/stbyrail/benches/run_rail_array.sh`, on
+signoff's extraction of the rail at the commit of this note; the array's deck took 345 s on one core.
+The bit lines carry 65% of the array's current. The array enters the band 1.6 ms sooner, which no row
+judges.
 
 ## Step response
 
@@ -246,8 +291,8 @@ the amplifier off balance in the operating point, and at -40 C the released head
 1.7 V. After 1 ms a current source from `VRAIL` to `VSS` steps up with a 1 us edge, holds for 2 ms and
 steps back down, and the run ends 2 ms later. The step is half the bank's current 10 us before it, and
 at least 20 nA. The floor moves the rail by 2 to 3 mV at tt, past the 1 mV window of the settling time,
-and a step of 30 nA at tt and 27 C already sets the loop ringing without end. The time step is capped
-at 2 us, as in the rail bench.
+and a step of 30 nA at tt and 27 C already sets the loop ringing without end. The integration is
+trapezoidal with the time step capped at 0.1 us, as in the rail bench at its heaviest bank.
 
 | figure | definition |
 |---|---|
@@ -269,38 +314,48 @@ The lightest load is at tt and -40 C and the heaviest at fs and 125 C. The stret
 against 1 mV, the settling window, so that a loop that rings little settles at its first recovery.
 
 `signoff sim signoff/stbyrail.toml step --corner C --samples 0 --at temp=T --at vdd=1.8` on the
-extracted rail at the commit of this note, and the sign-off's two stretch rows:
+extracted rail at the commit of this note, and the sign-off's two stretch rows (fs, 125 C from the
+sign-off's own run):
 
 | corner, temperature | step_na | bank_na | vstep_mv | dip_mv | overshoot_mv | settle_us |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 20 | 0.18 | 478.71 | 2.17 | no figure | no figure |
-| tt, 27 C | 20 | 11.2 | 479.06 | 1.66 | no figure | no figure |
-| ss, 27 C | 20 | 5.1 | 466.97 | 2.16 | no figure | no figure |
-| ff, 27 C | 20 | 26.8 | 491.73 | 1.22 | 3.74 | 663 |
-| sf, 27 C | 29 | 58.6 | 476.93 | 1.07 | 4.21 | 656 |
-| fs, 27 C | 20 | 11.6 | 480.07 | 1.55 | 2.69 | 833 |
-| fs, 125 C | 5289 | 10578 | 464.96 | 2.84 | 0.00 | 735 |
+| tt, -40 C | 20 | 0.19 | 483.25 | 2.12 | no figure | no figure |
+| tt, 27 C | 20 | 11.2 | 479.66 | 1.59 | no figure | no figure |
+| ss, 27 C | 20 | 5.1 | 467.70 | 2.06 | no figure | no figure |
+| ff, 27 C | 20 | 26.8 | 492.01 | 1.06 | 4.16 | 673 |
+| sf, 27 C | 29 | 58.6 | 475.86 | 0.96 | 4.02 | 625 |
+| fs, 27 C | 20 | 11.6 | 482.08 | 1.53 | 3.03 | 879 |
+| fs, 125 C | 5264 | 10529 | 452.05 | 4.58 | 0.00 | 75 |
 
-The loop no longer rings, and the heavy load of 5.3 uA steps settle in 735 us with no overshoot, where
-the earlier sizing gave no figure at all. At the light loads the rail does not ring either, but after
-the dip it drifts back by 1 to 4 mV over a millisecond or more while the filtered tail settles, so at
-tt and ss it never stays inside the 1 mV window during the 2 ms hold and the bench gives no figure, and
-at ff, sf and fs the drift counts as an overshoot of 2.7 to 4.2 mV. On the schematic the step at tt and
-27 C settles, and the engines' comparison in `tests/test_stbyrail_step.py` runs there. Without any
-step the rail now stays within 10 uV over the hold at tt and 27 C, so a run without a step fails for
-want of a settling time, as its case asks. A phase margin needs the loop broken inside the block, and
-none is measured (pending `ligret:rail-stability`).
+The heavy load of 5.3 uA settles in 75 us with no overshoot. Every process at 125 C with VDD at 1.62 V
+and 1.98 V settles too, in 65 to 99 us with at most 1.9 mV of overshoot, and at 1.8 V from 50 C to
+100 C in 75 to 917 us with 1.9 to 6.5 mV (30 runs of the same command). At the light loads the rail
+does not ring, but after the dip it drifts back by 1 to 6.5 mV over a millisecond or more while the
+filtered tail settles, so at -40 C and at tt and ss, 27 C it never stays inside the 1 mV window during
+the 2 ms hold and the bench gives no figure, and at ff, sf and fs the drift counts as an overshoot of 3.0
+to 4.2 mV (pending `ligret:rail-stability`). On the schematic the rail at tt and 27 C does not settle in the
+first half of the hold either, so the engines' comparison in `tests/test_stbyrail_step.py` runs at fs,
+125 C, and its cases at tt, 27 C are expected failures. Without any step the rail stays within 10 uV
+over the hold at tt and 27 C, so a run without a step fails for want of a settling time, as its case
+asks.
+
+A power-up with `STBY` tied to VDD, VDD ramped in 1 us and in 1 ms and 6 ms run after the ramp, with
+the bench's deck edited outside the repository (trapezoidal, 0.1 us cap): at tt, ss and fs, 125 C,
+1.62 V and tt, ff and sf, 125 C, 1.98 V the rail over the last 2 ms lies within 1 mV, between 433.0 mV
+(ss) and 468.1 mV (ff).
 
 ## Faults
 
 Both ladder faults (`tests/faults/ladder_upper_halved.patch` and `ladder_lower_halved.patch`) change
 `params.tcl`, rebuild the netlist and the layout, and fail `rail_band` through its figure on the
-extracted rail in the sign-off above (-129.0 mV at ss and -310.6 mV at ff).
+extracted rail in the sign-off above (-128.5 mV at ss and -311.0 mV at ff).
 
 ## Not done yet
 
-- A compensation that settles within 1 mV at the light loads, and a phase margin (pending
-  `ligret:rail-stability`).
+- A compensation that settles within 1 mV at the light loads, and a phase margin measured inside the
+  block (pending `ligret:rail-stability`).
+- More room above the floor at ss, 125 C, where mismatch takes the rail below it (pending
+  `ligret:rail-hot-margin`).
 - The rail's draw under 25 nA at every corner, and its draw at 125 C (pending `ligret:rail-draw`).
 - A smaller resistor field on res_xhigh_po.
 - The trimmed rail (next release).
