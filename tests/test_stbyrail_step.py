@@ -24,7 +24,7 @@ UNSETTLED_AT_TT = pytest.mark.xfail(
 
 
 def run_once(kind, sheet, folder, job=JOB, **params):
-    """One run of the step bench at JOB (tt, 27 C), with PARAMS in place of the deck's .param values."""
+    """One run of the step bench at JOB, tt and 27 C unless given, with PARAMS in place of the deck's .param values."""
     bench = sheet.bench("step")
     if kind == "own":
         runner = engine.OwnEngine(sheet, bench, "test")
@@ -63,13 +63,14 @@ def step_fs(tmp_path_factory):
 
 
 def same_figures(outcomes):
+    """Every figure of the bench through both engines, within 0.1% of each other."""
     bench = SHEET.bench("step")
     for kind, outcome in outcomes.items():
         assert outcome.error is None, f"step through {kind}: {outcome.error}"
         assert sorted(outcome.figures) == sorted(bench.figures), kind
     own, cace = outcomes["own"].figures, outcomes["cace"].figures
     for figure in bench.figures:
-        assert cace[figure] == pytest.approx(own[figure], rel=1e-3, abs=1e-3), figure
+        assert cace[figure] == pytest.approx(own[figure], rel=1e-3), figure
 
 
 @UNSETTLED_AT_TT

@@ -133,7 +133,7 @@ parameters:
         typical:
           value: any
       step_us:
-        display: Largest time step of the run
+        display: Cap on the time step of the run
         unit: us
         typical:
           value: any

@@ -45,11 +45,11 @@ C {code_shown.sym} -400 600 0 0 {name=commands only_toplevel=false value="* Bank
 .param cells=65536
 .param t_on=100u
 * The standby is at most 100 ms, which the entry into the band takes up to
-* 43 ms of at -40 C, and the step at most 2 us. Both shrink as the bank's
-* active current passes 1 uA and 0.5 uA (below).
+* 47 ms of at -40 C, and the step at most 2 us. Both shrink as the bank's
+* active current passes 1 uA and 0.5 uA (below), and the control section
+* sets the standby and the run's end.
 .param t_standby=100m
 .param t_off=\{t_on+t_standby\}
-.param t_end=\{t_off+300u\}
 .param step_scale=1
 .ic v(xload0.q)=0 v(xload0.qb)=\{vdd\} v(xload1.q)=\{vdd\} v(xload1.qb)=0 v(vrail)=\{vdd\}
 .option gmin=1e-15 method=trap
